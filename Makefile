@@ -1,0 +1,16 @@
+XSCHEMRC := cells/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+
+.PHONY: all netlists clean
+all: netlists
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
