@@ -1,0 +1,38 @@
+* flip-around sample-and-hold
+* ph1 tracks, ph1e opens the summing nodes first, ph2 flips the sampling caps onto the outputs
+
+.subckt sha vinp vinn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b vcm vcmi ib vdda vssa
+
+* input switches, two gates in parallel for 0.4 pF
+xinp1 vinp ap ph1 ph1b vdda vssa tgate
+xinp2 vinp ap ph1 ph1b vdda vssa tgate
+xinn1 vinn an ph1 ph1b vdda vssa tgate
+xinn2 vinn an ph1 ph1b vdda vssa tgate
+
+* sampling caps, top plate on the summing node
+xcsp xp ap sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1 m=1
+xcsn xn an sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1 m=1
+
+* summing nodes to vcmi until ph1e falls
+xsump xp vcmi ph1e ph1eb vdda vssa tgate
+xsumn xn vcmi ph1e ph1eb vdda vssa tgate
+
+* flip onto the outputs
+xflipp ap outp ph2 ph2b vdda vssa tgate
+xflipn an outn ph2 ph2b vdda vssa tgate
+
+* outputs shorted while tracking
+xreset outp outn ph1 ph1b vdda vssa tgate
+
+* amplifier, every loop-break pair joined
+xota xn xp outp outn cmc ib vcmref bn1 bn2 bn1 bn2 bp1 bp2 bp1 bp2 bnc bnc bpc bpc vdda vssa ota
+xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdda vssa cmfb
+
+* estimated wiring and bottom-plate parasitics
+cwap ap vssa 20f
+cwan an vssa 20f
+cwxp xp vssa 5f
+cwxn xn vssa 5f
+cwop outp vssa 10f
+cwon outn vssa 10f
+.ends sha

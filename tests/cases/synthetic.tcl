@@ -1,0 +1,86 @@
+# ideal converter and record writer for the measurement tests
+
+namespace eval synthetic {
+    variable vref 0.6
+}
+
+proc synthetic::thermometer {input thresholds} {
+    lmap threshold $thresholds {expr {$input > $threshold ? 1 : 0}}
+}
+
+# raw decisions of an ideal pipeline for one differential input in volts
+proc synthetic::decisions {input} {
+    variable vref
+    set stage {}
+    foreach m {-5 -3 -1 1 3 5} {
+        lappend stage [expr {$m * $vref / 8.0}]
+    }
+    set flash {}
+    for {set m -7} {$m <= 7} {incr m} {
+        lappend flash [expr {$m * $vref / 8.0}]
+    }
+    set d1 [thermometer $input $stage]
+    set residue [expr {4.0 * $input - ([rsd::ones $d1] - 3) * $vref}]
+    set d2 [thermometer $residue $stage]
+    set residue [expr {4.0 * $residue - ([rsd::ones $d2] - 3) * $vref}]
+    set d3 [thermometer $residue $flash]
+    list $d1 $d2 $d3
+}
+
+proc synthetic::sine {count bin amplitude} {
+    set pi [expr {acos(-1)}]
+    set inputs {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend inputs [expr {$amplitude * sin(2 * $pi * $bin * $n / $count + 0.4)}]
+    }
+    return $inputs
+}
+
+# a record on a quarter-period grid; outside its valid window each stage shows
+# the next sample's decisions, so a read on the wrong edge gives a wrong code
+proc synthetic::write_record {folder inputs args} {
+    set options [dict merge {period 1e-7 first 2.5e-8 vdda 1.8 vddd 1.8 bus_offset 0} $args]
+    dict with options {}
+    set count [llength $inputs]
+    set raw [lmap input $inputs {decisions $input}]
+    lappend raw {*}[lrepeat 4 [decisions 0.0]]
+
+    set handle [open [file join $folder adc_setup.txt] w]
+    puts $handle "period $period\nfirst_sample $first\nsamples $count\nsignal_bin 29\nvdda $vdda\nvddd $vddd"
+    close $handle
+
+    set header time
+    foreach {prefix width} {d1_ 6 d2_ 6 d3_ 15 dout 10} {
+        for {set i 0} {$i < $width} {incr i} {
+            lappend header v($prefix$i)
+        }
+    }
+    set handle [open [file join $folder adc_record.txt] w]
+    puts $handle $header
+    set last [expr {4 * ($count + 4)}]
+    for {set step 0} {$step < $last} {incr step} {
+        set t [expr {$first + $step * $period / 4.0}]
+        set row [list $t]
+
+        # stage k of sample n is valid from n + k/2 to n + k/2 + 1 periods
+        foreach stage {0 1 2} {
+            set age [expr {$step / 4.0 - ($stage + 1) / 2.0}]
+            set n [expr {int(floor($age))}]
+            if {$n < 0} {set n 0}
+            set bits [lindex $raw $n $stage]
+            foreach bit $bits {
+                lappend row [expr {$bit ? $vdda : 0.0}]
+            }
+        }
+
+        # bus word of sample n from three periods after it was sampled
+        set n [expr {int(floor($step / 4.0)) - 3}]
+        if {$n < 0} {set n 0}
+        set code [expr {4 * ([rsd::code {*}[lindex $raw $n]] + $bus_offset)}]
+        for {set i 0} {$i < 10} {incr i} {
+            lappend row [expr {($code >> $i) & 1 ? $vddd : 0.0}]
+        }
+        puts $handle $row
+    }
+    close $handle
+}

@@ -1,0 +1,202 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. meas record.tcl]
+source [file join $here cases synthetic.tcl]
+
+proc scratch {} {
+    set folder [makeDirectory scratch[incr ::scratch_count]]
+    return $folder
+}
+
+proc tone {count bin amplitude {phase 0.0}} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend values [expr {$amplitude * sin(2 * $pi * $bin * $n / $count + $phase)}]
+    }
+    return $values
+}
+
+proc add {a b} {
+    lmap x $a y $b {expr {$x + $y}}
+}
+
+# sndr
+
+test sndr-known-spur {a spur 40 dB down on another bin} -body {
+    set record [add [tone 64 29 100.0] [tone 64 7 1.0 0.3]]
+    format %.6f [sndr::measure $record 29]
+} -result 40.000000
+
+test sndr-spur-doubled {doubling the spur costs exactly 6.02 dB} -body {
+    set record [add [tone 64 29 100.0] [tone 64 7 2.0 0.3]]
+    format %.3f [sndr::measure $record 29]
+} -result 33.979
+
+test sndr-dc-ignored {an offset leaves SNDR alone} -body {
+    set record [lmap x [add [tone 64 29 100.0] [tone 64 7 1.0]] {expr {$x + 55.0}}]
+    format %.6f [sndr::measure $record 29]
+} -result 40.000000
+
+test sndr-nyquist {a Nyquist spur is counted once} -body {
+    set spur {}
+    for {set n 0} {$n < 64} {incr n} {
+        lappend spur [expr {$n % 2 ? -1.0 : 1.0}]
+    }
+    # a full-scale alternating sequence has twice the power of a sine of the same amplitude
+    format %.3f [sndr::measure [add [tone 64 29 100.0] $spur] 29]
+} -result 36.990
+
+test sndr-wrong-bin {the tone on the wrong bin reads as noise} -body {
+    set record [add [tone 64 29 100.0] [tone 64 7 1.0 0.3]]
+    expr {[sndr::measure $record 7] < -30.0}
+} -result 1
+
+test sndr-not-power-of-two {a record of 63 samples is refused} -body {
+    sndr::measure [tone 63 29 1.0] 29
+} -returnCodes error -match glob -result {*power of two*}
+
+test sndr-pure-tone {a record without noise is refused} -body {
+    sndr::measure [tone 64 29 1.0] 29
+} -returnCodes error -match glob -result {*unbounded*}
+
+# rsd
+
+test rsd-weights {each stage carries its own weight} -body {
+    list [rsd::code {1 0 0 0 0 0} {1 1 1 1 1 0} {1 1 0 0 0 0 0 0 0 0 0 0 0 0 0}] \
+        [rsd::code {0 0 0 0 0 0} {0 0 0 0 0 0} [lrepeat 15 0]] \
+        [rsd::code {1 1 1 1 1 1} {1 1 1 1 1 1} [lrepeat 15 1]] \
+        [rsd::code {1 1 1 0 0 0} {1 1 1 0 0 0} {1 1 1 1 1 1 1 1 0 0 0 0 0 0 0}]
+} -result {74 0 255 128}
+
+test rsd-bubble {a flash bubble counts as the ones it holds} -body {
+    rsd::code {1 1 1 0 0 0} {1 1 1 0 0 0} {1 1 1 1 1 0 1 1 0 0 0 0 0 0 0}
+} -result 127
+
+test rsd-ideal-zero {just above zero input gives code 128} -body {
+    rsd::code {*}[synthetic::decisions 1e-6]
+} -result 128
+
+test rsd-ideal-ramp {an ideal ramp gives every code once per LSB} -body {
+    set lsb [expr {1.2 / 256}]
+    set wrong 0
+    for {set k 0} {$k < 256} {incr k} {
+        set input [expr {-0.6 + ($k + 0.5) * $lsb}]
+        if {[rsd::code {*}[synthetic::decisions $input]] != $k} {
+            incr wrong
+        }
+    }
+    set wrong
+} -result 0
+
+test rsd-short-word {a stage with a missing bit is refused} -body {
+    rsd::code {1 1 1 0 0} {1 1 1 0 0 0} [lrepeat 15 0]
+} -returnCodes error -match glob -result {d1 has 5 bits*}
+
+test rsd-swapped-stages {swapping the stage words ruins the spectrum} -body {
+    set inputs [synthetic::sine 64 29 0.59]
+    set right {}
+    set swapped {}
+    foreach input $inputs {
+        lassign [synthetic::decisions $input] d1 d2 d3
+        lappend right [rsd::code $d1 $d2 $d3]
+        lappend swapped [rsd::code $d2 $d1 $d3]
+    }
+    list [expr {[sndr::measure $right 29] > 45.0}] [expr {[sndr::measure $swapped 29] < 20.0}]
+} -result {1 1}
+
+# record
+
+test record-codes {codes read at their own edges match the ideal converter} -body {
+    set folder [scratch]
+    set inputs [synthetic::sine 64 29 0.59]
+    synthetic::write_record $folder $inputs
+    set setup [record::read_setup [file join $folder adc_setup.txt]]
+    set table [record::read_table [file join $folder adc_record.txt]]
+    lassign [record::codes $setup $table] corrected bus
+    set expected [lmap input $inputs {rsd::code {*}[synthetic::decisions $input]}]
+    list [expr {$corrected eq $expected}] [expr {$bus eq [lmap code $expected {expr {4 * $code}}]}]
+} -result {1 1}
+
+test record-wrong-edge {a record a half period late gives other codes} -body {
+    set folder [scratch]
+    set inputs [synthetic::sine 64 29 0.59]
+    synthetic::write_record $folder $inputs first 7.5e-8
+    set setup [record::read_setup [file join $folder adc_setup.txt]]
+    dict set setup first_sample 2.5e-8
+    set table [record::read_table [file join $folder adc_record.txt]]
+    lassign [record::codes $setup $table] corrected bus
+    set expected [lmap input $inputs {rsd::code {*}[synthetic::decisions $input]}]
+    expr {$corrected eq $expected}
+} -result 0
+
+test record-nearest-row {the nearest row wins whichever side it lies on} -body {
+    set table [dict create names {time a} rows {{0.0 1} {1.0 2} {2.0 3}}]
+    list [lindex [record::row_at $table 0.996 100.0] 1] [lindex [record::row_at $table 1.004 100.0] 1] \
+        [lindex [record::row_at $table 1.996 100.0] 1]
+} -result {2 2 3}
+
+test record-truncated {a record cut short fails} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
+    set path [file join $folder adc_record.txt]
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [join [lrange $lines 0 100] \n]
+    close $handle
+    set setup [record::read_setup [file join $folder adc_setup.txt]]
+    record::codes $setup [record::read_table $path]
+} -returnCodes error -match glob -result {*truncated*}
+
+test record-garbled-value {a garbled number fails} -body {
+    record::read_table [file join $here cases garbled_record.txt]
+} -returnCodes error -match glob -result {*line 3: 'x.9' is not a number}
+
+test record-short-row {a row with a missing column fails} -body {
+    record::read_table [file join $here cases short_row_record.txt]
+} -returnCodes error -match glob -result {*line 4: 2 values for 3 columns}
+
+test record-missing-column {a record without a stage column fails} -body {
+    set table [dict create names {time d1_0} rows {{0.0 0.0}}]
+    record::codes [dict create period 1.0 first_sample 0.0 samples 1 signal_bin 29 vdda 1.8 vddd 1.8] $table
+} -returnCodes error -match glob -result {*no recorded row*}
+
+test record-setup-missing {a setup file without the period fails} -body {
+    record::read_setup [file join $here cases setup_without_period.txt]
+} -returnCodes error -match glob -result {*no 'period' line}
+
+# post
+
+proc run_post {folder} {
+    set env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] [file join $::here .. meas adc_post.tcl] 2>@1} output]
+    list $code $output
+}
+
+test post-prints-sndr {the post prints SNDR of a clean record} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
+    set ::env(SIGNOFF_DIR) $folder
+    lassign [run_post $folder] code output
+    list $code [regexp {sndr_db = (4[5-9]|5[0-9])\.} $output]
+} -result {0 1}
+
+test post-bus-mismatch {a bus that disagrees with the corrected codes fails the run} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59] bus_offset 1
+    set ::env(SIGNOFF_DIR) $folder
+    lassign [run_post $folder] code output
+    list $code [string match "*64 of 64 bus words differ*" $output]
+} -result {1 1}
+
+test post-missing-record {a run that left no record fails} -body {
+    set ::env(SIGNOFF_DIR) [scratch]
+    lassign [run_post $::env(SIGNOFF_DIR)] code output
+    list $code [string match "*adc_setup.txt*" $output]
+} -result {1 1}
+
+cleanupTests
