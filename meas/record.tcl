@@ -36,8 +36,10 @@ proc record::read_table {path} {
         error "$path: no data rows"
     }
     set names {}
+    # v(xdut.d1_0) and d1_0 name the same column
     foreach name [lindex $lines 0] {
         regsub {^v\((.*)\)$} [string tolower $name] {\1} name
+        regsub {^.*\.} $name {} name
         lappend names $name
     }
     if {[lindex $names 0] ne "time"} {
@@ -79,15 +81,18 @@ proc record::row_at {table t period} {
     lindex [dict get $table rows] $best
 }
 
+proc record::value {table row name} {
+    set column [lsearch -exact [dict get $table names] $name]
+    if {$column < 0} {
+        error "the record has no column $name"
+    }
+    lindex $row $column
+}
+
 proc record::bits {table row prefix count threshold} {
-    set names [dict get $table names]
     set bits {}
     for {set i 0} {$i < $count} {incr i} {
-        set column [lsearch -exact $names $prefix$i]
-        if {$column < 0} {
-            error "the record has no column $prefix$i"
-        }
-        lappend bits [expr {[lindex $row $column] > $threshold ? 1 : 0}]
+        lappend bits [expr {[value $table $row $prefix$i] > $threshold ? 1 : 0}]
     }
     return $bits
 }
@@ -118,4 +123,52 @@ proc record::codes {setup table} {
         lappend bus $value
     }
     return [list $corrected $bus]
+}
+
+# corrected codes, after checking that the bus carried each of them
+proc record::checked_codes {setup table} {
+    lassign [codes $setup $table] corrected bus
+    set errors 0
+    foreach code $corrected word $bus {
+        if {$word != 4 * $code} {
+            incr errors
+        }
+    }
+    if {$errors > 0} {
+        error "$errors of [llength $corrected] bus words differ from the corrected codes\
+            (corrected $corrected, bus [lmap word $bus {expr {$word / 4.0}}])"
+    }
+    return $corrected
+}
+
+# largest distance of a stage's output common mode from vcm, in volts, where each stage has settled
+proc record::common_mode_error {setup table} {
+    set period [dict get $setup period]
+    set first [dict get $setup first_sample]
+    set worst 0.0
+    for {set n 0} {$n < [dict get $setup samples]} {incr n} {
+        foreach {stage delay} {sha 0.45 res1 0.95 res2 1.45} {
+            set t [expr {$first + ($n + $delay) * $period}]
+            set row [row_at $table $t $period]
+            set positive [value $table $row ${stage}p]
+            set negative [value $table $row ${stage}n]
+            set error [expr {abs(($positive + $negative) / 2.0 - [value $table $row vcm])}]
+            if {$error > $worst} {
+                set worst $error
+            }
+        }
+    }
+    return $worst
+}
+
+# CPU seconds of each transient in an ngspice log
+proc record::transient_seconds {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set times [regexp -all -inline -line {^Transient analysis time = ([0-9.eE+-]+)} $text]
+    if {[llength $times] == 0} {
+        error "$path: no transient analysis time"
+    }
+    lmap {line seconds} $times {set seconds}
 }

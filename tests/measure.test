@@ -171,32 +171,74 @@ test record-setup-missing {a setup file without the period fails} -body {
 
 # post
 
-proc run_post {folder} {
-    set env(SIGNOFF_DIR) $folder
-    set code [catch {exec [info nameofexecutable] [file join $::here .. meas adc_post.tcl] 2>@1} output]
+proc run_post {script folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] [file join $::here .. meas $script] 2>@1} output]
     list $code $output
 }
 
-test post-prints-sndr {the post prints SNDR of a clean record} -body {
+test post-prints-sndr {the post prints SNDR, common mode and CPU time of a clean record} -body {
     set folder [scratch]
-    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
-    set ::env(SIGNOFF_DIR) $folder
-    lassign [run_post $folder] code output
-    list $code [regexp {sndr_db = (4[5-9]|5[0-9])\.} $output]
-} -result {0 1}
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59] common_mode 0.8035
+    synthetic::write_log $folder 212.5
+    lassign [run_post adc_post.tcl $folder] code output
+    list $code [regexp {sndr_db = (4[5-9]|5[0-9])\.} $output] [regexp {ocm_error_mv = 3.50\M} $output] \
+        [regexp {cpu_s = 212.5\M} $output]
+} -result {0 1 1 1}
 
 test post-bus-mismatch {a bus that disagrees with the corrected codes fails the run} -body {
     set folder [scratch]
     synthetic::write_record $folder [synthetic::sine 64 29 0.59] bus_offset 1
-    set ::env(SIGNOFF_DIR) $folder
-    lassign [run_post $folder] code output
+    synthetic::write_log $folder 212.5
+    lassign [run_post adc_post.tcl $folder] code output
     list $code [string match "*64 of 64 bus words differ*" $output]
 } -result {1 1}
 
 test post-missing-record {a run that left no record fails} -body {
-    set ::env(SIGNOFF_DIR) [scratch]
-    lassign [run_post $::env(SIGNOFF_DIR)] code output
+    lassign [run_post adc_post.tcl [scratch]] code output
     list $code [string match "*adc_setup.txt*" $output]
+} -result {1 1}
+
+test post-missing-log {a run without its transient time fails} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
+    lassign [run_post adc_post.tcl $folder] code output
+    list $code [string match "*run.log*" $output]
+} -result {1 1}
+
+test record-common-mode-worst {the worst common-mode error is found above and below vcm} -body {
+    set results {}
+    foreach offset {0.0042 -0.0042} {
+        set folder [scratch]
+        synthetic::write_record $folder [synthetic::sine 64 29 0.59] common_mode [expr {0.8 + $offset}]
+        set setup [record::read_setup [file join $folder adc_setup.txt]]
+        set table [record::read_table [file join $folder adc_record.txt]]
+        lappend results [format %.4f [record::common_mode_error $setup $table]]
+    }
+    set results
+} -result {0.0042 0.0042}
+
+test ripple-loss {the ripple post subtracts the rippled SNDR from the clean one} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59] name clean_record.txt
+    set inputs [lmap x [synthetic::sine 64 29 0.59] y [synthetic::sine 64 9 0.01] {expr {$x + $y}}]
+    synthetic::write_record $folder $inputs name ripple_record.txt
+    synthetic::write_log $folder 100.0 120.0
+    lassign [run_post ripple_post.tcl $folder] code output
+    regexp {sndr_clean_db = ([0-9.]+)} $output -> clean
+    regexp {sndr_ripple_db = ([0-9.]+)} $output -> rippled
+    regexp {sndr_loss_db = (-?[0-9.]+)} $output -> loss
+    list $code [expr {$clean > 45.0}] [expr {$rippled < $clean - 3.0}] \
+        [expr {abs($loss - ($clean - $rippled)) < 0.002}] [regexp {cpu_s = 220.0\M} $output]
+} -result {0 1 1 1 1}
+
+test ripple-one-run {a ripple log with one transient fails} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59] name clean_record.txt
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59] name ripple_record.txt
+    synthetic::write_log $folder 100.0
+    lassign [run_post ripple_post.tcl $folder] code output
+    list $code [string match "*1 transients, expected 2*" $output]
 } -result {1 1}
 
 cleanupTests

@@ -36,10 +36,10 @@ proc synthetic::sine {count bin amplitude} {
     return $inputs
 }
 
-# a record on a quarter-period grid; outside its valid window each stage shows
+# a record on the deck's grid of period/20; outside its valid window each stage shows
 # the next sample's decisions, so a read on the wrong edge gives a wrong code
 proc synthetic::write_record {folder inputs args} {
-    set options [dict merge {period 1e-7 first 2.5e-8 vdda 1.8 vddd 1.8 bus_offset 0} $args]
+    set options [dict merge {period 1e-7 first 2.5e-8 vdda 1.8 vddd 1.8 bus_offset 0 common_mode 0.8 name adc_record.txt} $args]
     dict with options {}
     set count [llength $inputs]
     set raw [lmap input $inputs {decisions $input}]
@@ -52,19 +52,20 @@ proc synthetic::write_record {folder inputs args} {
     set header time
     foreach {prefix width} {d1_ 6 d2_ 6 d3_ 15 dout 10} {
         for {set i 0} {$i < $width} {incr i} {
-            lappend header v($prefix$i)
+            lappend header v(xdut.$prefix$i)
         }
     }
-    set handle [open [file join $folder adc_record.txt] w]
+    lappend header v(xdut.shap) v(xdut.shan) v(xdut.res1p) v(xdut.res1n) v(xdut.res2p) v(xdut.res2n) v(vcm)
+    set handle [open [file join $folder $name] w]
     puts $handle $header
-    set last [expr {4 * ($count + 4)}]
+    set last [expr {20 * ($count + 4)}]
     for {set step 0} {$step < $last} {incr step} {
-        set t [expr {$first + $step * $period / 4.0}]
+        set t [expr {$first + $step * $period / 20.0}]
         set row [list $t]
 
         # stage k of sample n is valid from n + k/2 to n + k/2 + 1 periods
         foreach stage {0 1 2} {
-            set age [expr {$step / 4.0 - ($stage + 1) / 2.0}]
+            set age [expr {$step / 20.0 - ($stage + 1) / 2.0}]
             set n [expr {int(floor($age))}]
             if {$n < 0} {set n 0}
             set bits [lindex $raw $n $stage]
@@ -74,13 +75,27 @@ proc synthetic::write_record {folder inputs args} {
         }
 
         # bus word of sample n from three periods after it was sampled
-        set n [expr {int(floor($step / 4.0)) - 3}]
+        set n [expr {int(floor($step / 20.0)) - 3}]
         if {$n < 0} {set n 0}
         set code [expr {4 * ([rsd::code {*}[lindex $raw $n]] + $bus_offset)}]
         for {set i 0} {$i < 10} {incr i} {
             lappend row [expr {($code >> $i) & 1 ? $vddd : 0.0}]
         }
+        foreach sign {1 -1 1 -1 1 -1} {
+            lappend row [expr {$common_mode + $sign * 0.1}]
+        }
+        lappend row 0.8
         puts $handle $row
+    }
+    close $handle
+}
+
+proc synthetic::write_log {folder args} {
+    set handle [open [file join $folder run.log] w]
+    puts $handle "Circuit: adc"
+    foreach seconds $args {
+        puts $handle "Total analysis time (seconds) = [expr {$seconds + 0.5}]"
+        puts $handle "Transient analysis time = $seconds"
     }
     close $handle
 }

@@ -1,0 +1,63 @@
+* converter under test with its bench sources; a deck sets ripple_vpp and includes this
+.include $ROOT/spice/sha.spice
+.include $ROOT/spice/mdac.spice
+.include $ROOT/spice/subadc.spice
+.include $ROOT/spice/flash.spice
+.include $ROOT/spice/rsd_logic.spice
+.include $ROOT/spice/yanpipe.spice
+
+.param period = {1/fclk}
+.param fin = {29 / 64 * fclk}
+.param amplitude = {0.3 * 10 ** (-0.1 / 20)}
+.param ripple_period = {1 / 1.40625e6}
+
+* supplies; the ripple source sits in series with vdda
+vdda vdda_clean 0 {vdd}
+vripple vdda_ripple vdda_clean pulse({-ripple_vpp / 2} {ripple_vpp / 2} 10n 1n 1n {ripple_period / 2 - 1n} {ripple_period})
+rdda vdda_ripple vdda 0.2
+vddd vddd_source 0 {vddd}
+rddd vddd_source vddd 0.2
+vssa vssa 0 0
+vssd vssd 0 0
+
+* references and common modes through 10 ohm
+vrefp vrefp_source 0 1.1
+rrefp vrefp_source vrefp 10
+vrefn vrefn_source 0 0.5
+rrefn vrefn_source vrefn 10
+vvcm vcm_source 0 0.8
+rvcm vcm_source vcm 10
+vvcmi vcmi_source 0 1.0
+rvcmi vcmi_source vcmi 10
+iibias 0 ibias 20u
+cibias ibias 0 1p
+
+* full-scale sine through 50 ohm a side; the clock rises at period/2 + n period
+vinp vinp_source 0 sin(0.8 {amplitude} {fin} 0 0 0)
+rinp vinp_source vinp 50
+vinn vinn_source 0 sin(0.8 {-amplitude} {fin} 0 0 0)
+rinn vinn_source vinn 50
+vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.5n} 1n 1n {period / 2 - 1n} {period})
+rclk clk_source clk 50
+vrst rst_source 0 pulse(0 {vddd} {1.5 * period} 1n 1n 1 2)
+rrst rst_source rst_n 50
+vtest test_mode 0 0
+
+xdut vinp vinn vrefp vrefn vcm vcmi ibias clk rst_n test_mode
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda vssa vddd vssd yanpipe
+
+* bus loads
+cdout0 dout0 0 100f
+cdout1 dout1 0 100f
+cdout2 dout2 0 100f
+cdout3 dout3 0 100f
+cdout4 dout4 0 100f
+cdout5 dout5 0 100f
+cdout6 dout6 0 100f
+cdout7 dout7 0 100f
+cdout8 dout8 0 100f
+cdout9 dout9 0 100f
+
+* period as a device value, for the control block
+vperiod period_node 0 {period}
+rperiod period_node 0 1meg
