@@ -1,9 +1,30 @@
 adc: whole converter on transistors, 64-point coherent record on bin 29
 .param ripple_vpp = 0
 .include $ROOT/benches/adc_frame.spice
-.include $ROOT/benches/adc_record.spice
+
 .control
 set num_threads=1
-run_record adc
+set wr_singlescale
+set wr_vecnames
+
+* three periods of settling, 64 samples, three periods of latency
+let period = @vperiod[dc]
+let step = period / 20
+let start = 3 * period
+let stop = 70 * period
+tran $&step $&stop $&start
+rusage time
+linearize
+wrdata adc_record.txt all
+
+let first = 3.5 * period
+let supply = @vdda[dc]
+let logic_supply = @vddd[dc]
+echo "period $&period" > adc_setup.txt
+echo "first_sample $&first" >> adc_setup.txt
+echo "samples 64" >> adc_setup.txt
+echo "signal_bin 29" >> adc_setup.txt
+echo "vdda $&supply" >> adc_setup.txt
+echo "vddd $&logic_supply" >> adc_setup.txt
 .endc
 .end

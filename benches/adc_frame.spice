@@ -61,3 +61,8 @@ cdout9 dout9 0 100f
 * period as a device value, for the control block
 vperiod period_node 0 {period}
 rperiod period_node 0 1meg
+
+* recorded nodes
+.save v(xdut.d1_0) v(xdut.d1_1) v(xdut.d1_2) v(xdut.d1_3) v(xdut.d1_4) v(xdut.d1_5) v(xdut.d2_0) v(xdut.d2_1) v(xdut.d2_2) v(xdut.d2_3) v(xdut.d2_4) v(xdut.d2_5) v(xdut.d3_0) v(xdut.d3_1) v(xdut.d3_2) v(xdut.d3_3) v(xdut.d3_4) v(xdut.d3_5) v(xdut.d3_6) v(xdut.d3_7) v(xdut.d3_8) v(xdut.d3_9) v(xdut.d3_10) v(xdut.d3_11) v(xdut.d3_12) v(xdut.d3_13) v(xdut.d3_14)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+.save v(xdut.shap) v(xdut.shan) v(xdut.res1p) v(xdut.res1n) v(xdut.res2p) v(xdut.res2n) v(vcm) v(vdda)
