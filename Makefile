@@ -2,8 +2,8 @@ XSCHEMRC := cells/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists logic clean
+all: netlists logic
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -14,3 +14,13 @@ build/xschem/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+.PHONY: sim test unit
+sim: netlists logic
+	signoff sim signoff/yanpipe.toml adc --corner tt
+
+unit:
+	tclsh tests/measure.test
+
+test: netlists logic
+	tclsh tests/run.tcl

@@ -1,4 +1,7 @@
 * converter under test with its bench sources; a deck sets ripple_vpp and includes this
+
+* klu cuts the transient's CPU time by about a third here
+.options klu
 .include $ROOT/spice/sha.spice
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/subadc.spice
