@@ -12,6 +12,12 @@ build/xschem/%.spice: cells/%.sch
 	$(XSCHEM) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
+logic: build/logic/rsd_logic.vvp
+
+build/logic/rsd_logic.vvp: rtl/rsd_logic.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
 clean:
 	rm -rf build
 

@@ -1,0 +1,164 @@
+clkgen phases with the converter's switch and comparator load
+
+.param period={1/fclk}
+
+* one stage: eight bottom-plate and four cmfb switches on its sampling phase,
+* four switches and four cmfb switches on its amplifying phase, two top-plate
+* switches on its early phase
+.subckt stage_switches ph_s ph_sb ph_a ph_ab ph_e ph_eb vcm vdda vssa
+xs1 vcm vcm ph_s ph_sb vdda vssa tgate
+xs2 vcm vcm ph_s ph_sb vdda vssa tgate
+xs3 vcm vcm ph_s ph_sb vdda vssa tgate
+xs4 vcm vcm ph_s ph_sb vdda vssa tgate
+xs5 vcm vcm ph_s ph_sb vdda vssa tgate
+xs6 vcm vcm ph_s ph_sb vdda vssa tgate
+xs7 vcm vcm ph_s ph_sb vdda vssa tgate
+xs8 vcm vcm ph_s ph_sb vdda vssa tgate
+xs9 vcm vcm ph_s ph_sb vdda vssa tgate
+xs10 vcm vcm ph_s ph_sb vdda vssa tgate
+xs11 vcm vcm ph_s ph_sb vdda vssa tgate
+xs12 vcm vcm ph_s ph_sb vdda vssa tgate
+xa1 vcm vcm ph_a ph_ab vdda vssa tgate
+xa2 vcm vcm ph_a ph_ab vdda vssa tgate
+xa3 vcm vcm ph_a ph_ab vdda vssa tgate
+xa4 vcm vcm ph_a ph_ab vdda vssa tgate
+xa5 vcm vcm ph_a ph_ab vdda vssa tgate
+xa6 vcm vcm ph_a ph_ab vdda vssa tgate
+xa7 vcm vcm ph_a ph_ab vdda vssa tgate
+xa8 vcm vcm ph_a ph_ab vdda vssa tgate
+xe1 vcm vcm ph_e ph_eb vdda vssa tgate
+xe2 vcm vcm ph_e ph_eb vdda vssa tgate
+.ends
+
+* strobe input of a group of StrongARM comparators: tail nfet 4 um and four
+* reset pfets of 1 um per unit
+.subckt strobe_load lat vdda vssa units=1
+XMtail tail lat vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w={4*units} nf={2*units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
+XMreset vdda lat reset vdda sky130_fd_pr__pfet_01v8 l=0.15 w={4*units} nf={4*units} ad={0.58*units} as={0.58*units} pd={5.16*units} ps={5.16*units}
+ctail tail vssa {20f*units}
+creset reset vssa {20f*units}
+.ends
+
+xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda_clk vssa clkgen
+
+* supplies, the generator on its own source for idd
+vdda_clk vdda_clk 0 {vdd}
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vcm vcm 0 0.8
+
+vclk clk_src 0 pulse(0 {vdd} {0.1*period} 1n 1n {0.5*period-1n} {period})
+rclk clk_src clk 50
+
+* sha tracks on ph1, mdac1 samples on ph2, mdac2 samples on ph1
+xsha ph1 ph1b ph2 ph2b ph1e ph1eb vcm vdda vssa stage_switches
+xmdac1 ph2 ph2b ph1 ph1b ph2e ph2eb vcm vdda vssa stage_switches
+xmdac2 ph1 ph1b ph2 ph2b ph1e ph1eb vcm vdda vssa stage_switches
+xsub2 lat1 vdda vssa strobe_load units=6
+xsub1_flash lat2 vdda vssa strobe_load units=21
+
+* wire
+cw_ph1 ph1 0 150f
+cw_ph1b ph1b 0 150f
+cw_ph2 ph2 0 150f
+cw_ph2b ph2b 0 150f
+cw_ph1e ph1e 0 50f
+cw_ph1eb ph1eb 0 50f
+cw_ph2e ph2e 0 50f
+cw_ph2eb ph2eb 0 50f
+cw_lat1 lat1 0 50f
+cw_lat2 lat2 0 100f
+
+.tran 50p {2.2*period}
+
+.control
+set num_threads=1
+save clk_src ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda i(vdda_clk)
+run
+
+let vsup = v(vdda)[0]
+let mid = vsup / 2
+let low = 0.1 * vsup
+let high = 0.9 * vsup
+
+* second clock rise: ph1 family ends, ph2 family starts
+meas tran ph1e_off when v(ph1e)=mid fall=2
+meas tran ph1eb_off when v(ph1eb)=mid rise=2
+meas tran ph1_off when v(ph1)=mid fall=2
+meas tran ph1b_off when v(ph1b)=mid rise=2
+meas tran ph2e_on when v(ph2e)=mid rise=2
+meas tran ph2eb_on when v(ph2eb)=mid fall=2
+meas tran ph2_on when v(ph2)=mid rise=2
+meas tran ph2b_on when v(ph2b)=mid fall=2
+meas tran lat1_on when v(lat1)=mid rise=2
+
+* second clock fall: ph2 family ends, ph1 family starts
+meas tran ph2e_off when v(ph2e)=mid fall=2
+meas tran ph2eb_off when v(ph2eb)=mid rise=2
+meas tran ph2_off when v(ph2)=mid fall=2
+meas tran ph2b_off when v(ph2b)=mid rise=2
+meas tran ph1e_on when v(ph1e)=mid rise=2
+meas tran ph1eb_on when v(ph1eb)=mid fall=2
+meas tran ph1_on when v(ph1)=mid rise=2
+meas tran ph1b_on when v(ph1b)=mid fall=2
+meas tran lat2_on when v(lat2)=mid rise=2
+
+* strobe widths
+meas tran lat1_width trig v(lat1) val=mid rise=2 targ v(lat1) val=mid fall=2
+meas tran lat2_width trig v(lat2) val=mid rise=1 targ v(lat2) val=mid fall=2
+
+* min and max of two, written out because let has no two-argument form
+define least(a, b) ((a) + (b) - abs((a) - (b))) / 2
+define most(a, b) ((a) + (b) + abs((a) - (b))) / 2
+
+let rise_last_off = most(most(ph1e_off, ph1eb_off), most(ph1_off, ph1b_off))
+let rise_first_on = least(least(ph2e_on, ph2eb_on), least(ph2_on, ph2b_on))
+let fall_last_off = most(most(ph2e_off, ph2eb_off), most(ph2_off, ph2b_off))
+let fall_first_on = least(least(ph1e_on, ph1eb_on), least(ph1_on, ph1b_on))
+let gap = least(rise_first_on - rise_last_off, fall_first_on - fall_last_off)
+
+let lead1 = least(ph1_off, ph1b_off) - most(ph1e_off, ph1eb_off)
+let lead2 = least(ph2_off, ph2b_off) - most(ph2e_off, ph2eb_off)
+let lead = least(lead1, lead2)
+
+let skew1 = most(abs(ph1_off - ph1b_off), abs(ph1_on - ph1b_on))
+let skew2 = most(abs(ph2_off - ph2b_off), abs(ph2_on - ph2b_on))
+let skew1e = most(abs(ph1e_off - ph1eb_off), abs(ph1e_on - ph1eb_on))
+let skew2e = most(abs(ph2e_off - ph2eb_off), abs(ph2e_on - ph2eb_on))
+let skew = most(most(skew1, skew2), most(skew1e, skew2e))
+
+let strobe = least(lat1_on - most(ph1e_off, ph1eb_off), lat2_on - most(ph2e_off, ph2eb_off))
+let strobe_width = least(lat1_width, lat2_width)
+
+* 10-90 % edges of every output
+let rise_worst = 0
+let fall_worst = 0
+foreach out ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2
+  meas tran rise_$out trig v($out) val=low rise=2 targ v($out) val=high rise=2
+  meas tran fall_$out trig v($out) val=high fall=2 targ v($out) val=low fall=2
+  let rise_worst = most(rise_worst, rise_$out)
+  let fall_worst = most(fall_worst, fall_$out)
+end
+
+* supply current over the second period
+meas tran clk_second when v(clk_src)=mid rise=2
+meas tran clk_third when v(clk_src)=mid rise=3
+meas tran idd_period avg i(vdda_clk) from=$&clk_second to=$&clk_third
+let idd = -idd_period * 1e6
+let nonoverlap = gap * 1e9
+let early = lead * 1e9
+let skew_worst = skew * 1e9
+let strobe_delay = strobe * 1e9
+let strobe_high = strobe_width * 1e9
+let rise = rise_worst * 1e9
+let fall = fall_worst * 1e9
+echo "nonoverlap_ns = $&nonoverlap"
+echo "early_ns = $&early"
+echo "skew_ns = $&skew_worst"
+echo "strobe_delay_ns = $&strobe_delay"
+echo "strobe_high_ns = $&strobe_high"
+echo "rise_ns = $&rise"
+echo "fall_ns = $&fall"
+echo "idd_ua = $&idd"
+.endc
+.end

@@ -1,0 +1,185 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_stdcells/clkinv_2.sym} 0 0 0 0 {name=x1 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 0 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} 40 0 0 1 {name=l2 lab=clk_b}
+T {squares the 1 ns input edge} -40 25 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkinv_2.sym} 0 100 0 0 {name=x2 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 100 0 0 {name=l3 lab=clk_b}
+C {lab_pin.sym} 40 100 0 1 {name=l4 lab=clk_buf}
+T {matches the clk_b load} -40 125 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} 0 200 0 0 {name=x11 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 180 0 0 {name=l5 lab=clk_buf}
+C {lab_pin.sym} -60 220 0 0 {name=l6 lab=ph2}
+C {lab_pin.sym} 60 200 0 1 {name=l7 lab=ph1_nor}
+T {waits for ph2, x2 drives the delay} -40 225 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 300 0 0 {name=x12 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 300 0 0 {name=l8 lab=ph1_nor}
+C {lab_pin.sym} 40 300 0 1 {name=l9 lab=ph1_gap}
+T {first half of the 1 ns gap} -40 325 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 400 0 0 {name=x13 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 400 0 0 {name=l10 lab=ph1_gap}
+C {lab_pin.sym} 40 400 0 1 {name=l11 lab=ph1_gapd}
+T {second half of the gap} -40 425 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 0 500 0 0 {name=x14 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 500 0 0 {name=l12 lab=ph1_gapd}
+C {lab_pin.sym} 40 500 0 1 {name=l13 lab=ph1_early}
+T {fans out to early and lead} -40 525 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 0 600 0 0 {name=x15 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 600 0 0 {name=l14 lab=ph1_early}
+C {lab_pin.sym} 40 600 0 1 {name=l15 lab=ph1_early_n}
+T {predrives early phase and strobe} -40 625 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_12.sym} 0 700 0 0 {name=x16 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 700 0 0 {name=l16 lab=ph1_early_n}
+C {lab_pin.sym} 40 700 0 1 {name=l17 lab=ph1e}
+T {top-plate switches, 0.2 ns edge} -40 725 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_12.sym} 0 800 0 0 {name=x17 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 800 0 0 {name=l18 lab=ph1_early}
+C {lab_pin.sym} 40 800 0 1 {name=l19 lab=ph1eb}
+T {top-plate switches, 0.2 ns edge} -40 825 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s15_1.sym} 0 900 0 0 {name=x18 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 900 0 0 {name=l20 lab=ph1_early}
+C {lab_pin.sym} 40 900 0 1 {name=l21 lab=ph1_lead}
+T {ph1e leads ph1 by 0.35 ns} -40 925 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 0 1000 0 0 {name=x19 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 1000 0 0 {name=l22 lab=ph1_lead}
+C {lab_pin.sym} 40 1000 0 1 {name=l23 lab=ph1_main}
+T {drives four inv_16} -40 1025 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 0 1100 0 0 {name=x100 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 1100 0 0 {name=l24 lab=ph1_main}
+C {lab_pin.sym} 40 1100 0 1 {name=l25 lab=ph1_main_n}
+T {predriver, fanout four} -40 1125 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 400 0 0 0 {name=x101 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 0 0 0 {name=l26 lab=ph1_main_n}
+C {lab_pin.sym} 440 0 0 1 {name=l27 lab=ph1}
+T {four: 32 switches, 0.2 ns rise} 360 25 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 400 100 0 0 {name=x102 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 100 0 0 {name=l28 lab=ph1_main_n}
+C {lab_pin.sym} 440 100 0 1 {name=l29 lab=ph1}
+T {parallel copy} 360 125 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 400 200 0 0 {name=x103 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 200 0 0 {name=l30 lab=ph1_main_n}
+C {lab_pin.sym} 440 200 0 1 {name=l31 lab=ph1}
+T {parallel copy} 360 225 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 400 300 0 0 {name=x104 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 300 0 0 {name=l32 lab=ph1_main_n}
+C {lab_pin.sym} 440 300 0 1 {name=l33 lab=ph1}
+T {parallel copy} 360 325 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 400 400 0 0 {name=x105 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 400 0 0 {name=l34 lab=ph1_main}
+C {lab_pin.sym} 440 400 0 1 {name=l35 lab=ph1b}
+T {three: lighter pmos gate load} 360 425 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 400 500 0 0 {name=x106 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 500 0 0 {name=l36 lab=ph1_main}
+C {lab_pin.sym} 440 500 0 1 {name=l37 lab=ph1b}
+T {parallel copy} 360 525 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 400 600 0 0 {name=x107 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 600 0 0 {name=l38 lab=ph1_main}
+C {lab_pin.sym} 440 600 0 1 {name=l39 lab=ph1b}
+T {parallel copy} 360 625 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} 400 700 0 0 {name=x21 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 340 680 0 0 {name=l40 lab=clk_b}
+C {lab_pin.sym} 340 720 0 0 {name=l41 lab=ph1}
+C {lab_pin.sym} 460 700 0 1 {name=l42 lab=ph2_nor}
+T {waits for ph1, x2 drives the delay} 360 725 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 800 0 0 {name=x22 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 800 0 0 {name=l43 lab=ph2_nor}
+C {lab_pin.sym} 440 800 0 1 {name=l44 lab=ph2_gap}
+T {first half of the 1 ns gap} 360 825 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 900 0 0 {name=x23 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 900 0 0 {name=l45 lab=ph2_gap}
+C {lab_pin.sym} 440 900 0 1 {name=l46 lab=ph2_gapd}
+T {second half of the gap} 360 925 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 400 1000 0 0 {name=x24 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 1000 0 0 {name=l47 lab=ph2_gapd}
+C {lab_pin.sym} 440 1000 0 1 {name=l48 lab=ph2_early}
+T {fans out to early and lead} 360 1025 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 400 1100 0 0 {name=x25 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 1100 0 0 {name=l49 lab=ph2_early}
+C {lab_pin.sym} 440 1100 0 1 {name=l50 lab=ph2_early_n}
+T {predrives early phase and strobe} 360 1125 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_12.sym} 800 0 0 0 {name=x26 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 0 0 0 {name=l51 lab=ph2_early_n}
+C {lab_pin.sym} 840 0 0 1 {name=l52 lab=ph2e}
+T {top-plate switches, 0.2 ns edge} 760 25 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_12.sym} 800 100 0 0 {name=x27 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 100 0 0 {name=l53 lab=ph2_early}
+C {lab_pin.sym} 840 100 0 1 {name=l54 lab=ph2eb}
+T {top-plate switches, 0.2 ns edge} 760 125 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s15_1.sym} 800 200 0 0 {name=x28 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 200 0 0 {name=l55 lab=ph2_early}
+C {lab_pin.sym} 840 200 0 1 {name=l56 lab=ph2_lead}
+T {ph2e leads ph2 by 0.35 ns} 760 225 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_4.sym} 800 300 0 0 {name=x29 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 300 0 0 {name=l57 lab=ph2_lead}
+C {lab_pin.sym} 840 300 0 1 {name=l58 lab=ph2_main}
+T {drives four inv_16} 760 325 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 400 0 0 {name=x200 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 400 0 0 {name=l59 lab=ph2_main}
+C {lab_pin.sym} 840 400 0 1 {name=l60 lab=ph2_main_n}
+T {predriver, fanout four} 760 425 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 500 0 0 {name=x201 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 500 0 0 {name=l61 lab=ph2_main_n}
+C {lab_pin.sym} 840 500 0 1 {name=l62 lab=ph2}
+T {four: 32 switches, 0.2 ns rise} 760 525 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 600 0 0 {name=x202 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 600 0 0 {name=l63 lab=ph2_main_n}
+C {lab_pin.sym} 840 600 0 1 {name=l64 lab=ph2}
+T {parallel copy} 760 625 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 700 0 0 {name=x203 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 700 0 0 {name=l65 lab=ph2_main_n}
+C {lab_pin.sym} 840 700 0 1 {name=l66 lab=ph2}
+T {parallel copy} 760 725 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 800 0 0 {name=x204 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 800 0 0 {name=l67 lab=ph2_main_n}
+C {lab_pin.sym} 840 800 0 1 {name=l68 lab=ph2}
+T {parallel copy} 760 825 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 900 0 0 {name=x205 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 900 0 0 {name=l69 lab=ph2_main}
+C {lab_pin.sym} 840 900 0 1 {name=l70 lab=ph2b}
+T {three: lighter pmos gate load} 760 925 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 1000 0 0 {name=x206 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 1000 0 0 {name=l71 lab=ph2_main}
+C {lab_pin.sym} 840 1000 0 1 {name=l72 lab=ph2b}
+T {parallel copy} 760 1025 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 800 1100 0 0 {name=x207 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 1100 0 0 {name=l73 lab=ph2_main}
+C {lab_pin.sym} 840 1100 0 1 {name=l74 lab=ph2b}
+T {parallel copy} 760 1125 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 1200 0 0 0 {name=x31 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 0 0 0 {name=l75 lab=ph1_early_n}
+C {lab_pin.sym} 1240 0 0 1 {name=l76 lab=lat1_pre}
+T {predriver} 1160 25 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_12.sym} 1200 100 0 0 {name=x32 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 100 0 0 {name=l77 lab=lat1_pre}
+C {lab_pin.sym} 1240 100 0 1 {name=l78 lab=lat1}
+T {six comparators, 0.2 ns rise} 1160 125 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 1200 200 0 0 {name=x41 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 200 0 0 {name=l79 lab=ph2_early_n}
+C {lab_pin.sym} 1240 200 0 1 {name=l80 lab=lat2_pre}
+T {predriver} 1160 225 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 1200 300 0 0 {name=x42 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 300 0 0 {name=l81 lab=lat2_pre}
+C {lab_pin.sym} 1240 300 0 1 {name=l82 lab=lat2}
+T {two: 21 comparators} 1160 325 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_16.sym} 1200 400 0 0 {name=x43 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 400 0 0 {name=l83 lab=lat2_pre}
+C {lab_pin.sym} 1240 400 0 1 {name=l84 lab=lat2}
+T {parallel copy} 1160 425 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -100 0 0 {name=p1 lab=clk}
+C {opin.sym} -300 -80 0 0 {name=p2 lab=ph1}
+C {opin.sym} -300 -60 0 0 {name=p3 lab=ph1b}
+C {opin.sym} -300 -40 0 0 {name=p4 lab=ph1e}
+C {opin.sym} -300 -20 0 0 {name=p5 lab=ph1eb}
+C {opin.sym} -300 0 0 0 {name=p6 lab=ph2}
+C {opin.sym} -300 20 0 0 {name=p7 lab=ph2b}
+C {opin.sym} -300 40 0 0 {name=p8 lab=ph2e}
+C {opin.sym} -300 60 0 0 {name=p9 lab=ph2eb}
+C {opin.sym} -300 80 0 0 {name=p10 lab=lat1}
+C {opin.sym} -300 100 0 0 {name=p11 lab=lat2}
+C {iopin.sym} -300 120 0 0 {name=p12 lab=vdda}
+C {iopin.sym} -300 140 0 0 {name=p13 lab=vssa}
