@@ -13,7 +13,7 @@ let step = period / 20
 let start = 3 * period
 let stop = 70 * period
 tran $&step $&stop $&start
-rusage time
+rusage trantime
 linearize
 wrdata adc_record.txt all
 

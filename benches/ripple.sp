@@ -13,7 +13,7 @@ let stop = 70 * period
 
 * clean supply
 tran $&step $&stop $&start
-rusage time
+rusage trantime
 linearize
 wrdata clean_record.txt all
 
@@ -21,7 +21,7 @@ wrdata clean_record.txt all
 alterparam ripple_vpp = 0.05
 reset
 tran $&step $&stop $&start
-rusage time
+rusage trantime
 linearize
 wrdata ripple_record.txt all
 

@@ -30,6 +30,10 @@ rclkpulse clk_pulse 0 1meg
 bclk clk_source 0 v = (time > 6.25 * {period} && time < 8 * {period} + 5n) ? 0 : v(clk_pulse)
 rclk clk_source clk 50
 
+* reset presets the common-mode control for the first period and a half
+vrst rst_source 0 pulse({vdd} 0 {1.5 * period} 1n 1n 1 2)
+rrst rst_source rst 50
+
 * the sample taken at the sixth rise is full scale, the one before negative full scale
 vinp vinp_source 0 pwl(0 {0.8 - full} {5 * period} {0.8 - full} {5 * period + 1n} {0.8 + full})
 rinp vinp_source vinp 50
@@ -39,15 +43,15 @@ rinn vinn_source vinn 50
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda vssa clkgen
 xbias ibias ib_sha ib_mdac1 ib_mdac2 vdda vssa bias
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vssa ladder
-xsha vinp vinn shap shan ph1 ph1b ph1e ph1eb ph2 ph2b vcm vcmi ib_sha vdda vssa sha
+xsha vinp vinn shap shan ph1 ph1b ph1e ph1eb ph2 ph2b vcm vcmi ib_sha rst vdda vssa sha
 xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 vdda vssa subadc
 xmdac1 shap shan res1p res1n d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vrefp vrefn vcm vcmi ib_mdac1 vdda vssa mdac
++ vrefp vrefn vcm vcmi ib_mdac1 rst vdda vssa mdac
 
 * load: the second stage sampling, with its sub-ADC
 xsub2 res1p res1n tap3 tap5 tap7 tap9 tap11 tap13 lat1 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 vdda vssa subadc
 xmdac2 res1p res1n res2p res2n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vrefp vrefn vcm vcmi ib_mdac2 vdda vssa mdac
++ vrefp vrefn vcm vcmi ib_mdac2 rst vdda vssa mdac
 cwr1p res1p vssa 20f
 cwr1n res1n vssa 20f
 cwr2p res2p vssa 30f
@@ -64,7 +68,8 @@ let period = @vperiod[dc]
 let stop = 8.6 * period
 let step = period / 50
 tran $&step $&stop
-rusage time
+rusage trantime
+let residue = v(res1p) - v(res1n)
 
 * amplify begins where ph1 crosses half supply after the sixth rise
 let supply = @vdda[dc]
@@ -74,8 +79,8 @@ meas tran amplify_start when v(ph1)=$&half rise=1 td=$&after
 meas tran amplify_end when v(ph1)=$&half fall=1 td=$&after
 let at40 = amplify_start + 40n
 let atend = amplify_end - 1n
-meas tran residue40 find v(res1p,res1n) at=$&at40
-meas tran residue_final find v(res1p,res1n) at=$&atend
+meas tran residue40 find residue at=$&at40
+meas tran residue_final find residue at=$&atend
 meas tran vocm find v(res1p) at=$&atend
 meas tran vocm_n find v(res1n) at=$&atend
 meas tran vcm_pin find v(vcm) at=$&atend

@@ -48,39 +48,19 @@ T {ph1e leads ph1 by 0.35 ns} -40 925 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 0 1000 0 0 {name=x19 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1000 0 0 {name=l22 lab=ph1_lead}
 C {lab_pin.sym} 40 1000 0 1 {name=l23 lab=ph1_main}
-T {drives four inv_16} -40 1025 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 0 1100 0 0 {name=x100 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+T {drives the predriver and ph1b} -40 1025 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 0 1100 0 0 {name=x100 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1100 0 0 {name=l24 lab=ph1_main}
 C {lab_pin.sym} 40 1100 0 1 {name=l25 lab=ph1_main_n}
-T {predriver, fanout four} -40 1125 0 0 0.2 0.2 {}
+T {predriver} -40 1125 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_16.sym} 400 0 0 0 {name=x101 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 0 0 0 {name=l26 lab=ph1_main_n}
 C {lab_pin.sym} 440 0 0 1 {name=l27 lab=ph1}
-T {four: 32 switches, 0.2 ns rise} 360 25 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 400 100 0 0 {name=x102 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 100 0 0 {name=l28 lab=ph1_main_n}
-C {lab_pin.sym} 440 100 0 1 {name=l29 lab=ph1}
-T {parallel copy} 360 125 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 400 200 0 0 {name=x103 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 200 0 0 {name=l30 lab=ph1_main_n}
-C {lab_pin.sym} 440 200 0 1 {name=l31 lab=ph1}
-T {parallel copy} 360 225 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 400 300 0 0 {name=x104 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 300 0 0 {name=l32 lab=ph1_main_n}
-C {lab_pin.sym} 440 300 0 1 {name=l33 lab=ph1}
-T {parallel copy} 360 325 0 0 0.2 0.2 {}
+T {one: 32 switches, about 0.5 ns edges} 360 25 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_16.sym} 400 400 0 0 {name=x105 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 400 0 0 {name=l34 lab=ph1_main}
 C {lab_pin.sym} 440 400 0 1 {name=l35 lab=ph1b}
-T {three: lighter pmos gate load} 360 425 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 400 500 0 0 {name=x106 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 500 0 0 {name=l36 lab=ph1_main}
-C {lab_pin.sym} 440 500 0 1 {name=l37 lab=ph1b}
-T {parallel copy} 360 525 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 400 600 0 0 {name=x107 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 600 0 0 {name=l38 lab=ph1_main}
-C {lab_pin.sym} 440 600 0 1 {name=l39 lab=ph1b}
-T {parallel copy} 360 625 0 0 0.2 0.2 {}
+T {one: lighter pmos gate load} 360 425 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_2.sym} 400 700 0 0 {name=x21 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 680 0 0 {name=l40 lab=clk_b}
 C {lab_pin.sym} 340 720 0 0 {name=l41 lab=ph1}
@@ -117,39 +97,19 @@ T {ph2e leads ph2 by 0.35 ns} 760 225 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 800 300 0 0 {name=x29 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 300 0 0 {name=l57 lab=ph2_lead}
 C {lab_pin.sym} 840 300 0 1 {name=l58 lab=ph2_main}
-T {drives four inv_16} 760 325 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 400 0 0 {name=x200 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+T {drives the predriver and ph2b} 760 325 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 800 400 0 0 {name=x200 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 400 0 0 {name=l59 lab=ph2_main}
 C {lab_pin.sym} 840 400 0 1 {name=l60 lab=ph2_main_n}
-T {predriver, fanout four} 760 425 0 0 0.2 0.2 {}
+T {predriver} 760 425 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_16.sym} 800 500 0 0 {name=x201 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 500 0 0 {name=l61 lab=ph2_main_n}
 C {lab_pin.sym} 840 500 0 1 {name=l62 lab=ph2}
-T {four: 32 switches, 0.2 ns rise} 760 525 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 600 0 0 {name=x202 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 600 0 0 {name=l63 lab=ph2_main_n}
-C {lab_pin.sym} 840 600 0 1 {name=l64 lab=ph2}
-T {parallel copy} 760 625 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 700 0 0 {name=x203 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 700 0 0 {name=l65 lab=ph2_main_n}
-C {lab_pin.sym} 840 700 0 1 {name=l66 lab=ph2}
-T {parallel copy} 760 725 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 800 0 0 {name=x204 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 800 0 0 {name=l67 lab=ph2_main_n}
-C {lab_pin.sym} 840 800 0 1 {name=l68 lab=ph2}
-T {parallel copy} 760 825 0 0 0.2 0.2 {}
+T {one: 32 switches, about 0.5 ns edges} 760 525 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_16.sym} 800 900 0 0 {name=x205 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 900 0 0 {name=l69 lab=ph2_main}
 C {lab_pin.sym} 840 900 0 1 {name=l70 lab=ph2b}
-T {three: lighter pmos gate load} 760 925 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 1000 0 0 {name=x206 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 1000 0 0 {name=l71 lab=ph2_main}
-C {lab_pin.sym} 840 1000 0 1 {name=l72 lab=ph2b}
-T {parallel copy} 760 1025 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 1100 0 0 {name=x207 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 1100 0 0 {name=l73 lab=ph2_main}
-C {lab_pin.sym} 840 1100 0 1 {name=l74 lab=ph2b}
-T {parallel copy} 760 1125 0 0 0.2 0.2 {}
+T {one: lighter pmos gate load} 760 925 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_4.sym} 1200 0 0 0 {name=x31 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 0 0 0 {name=l75 lab=ph1_early_n}
 C {lab_pin.sym} 1240 0 0 1 {name=l76 lab=lat1_pre}

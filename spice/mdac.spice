@@ -2,7 +2,7 @@
 * sam/same sample the input, amp amplifies; cap k goes to +ref on d(2+k), to -ref on !d(3-k), else to vcm
 
 .subckt mdac inp inn outp outn d0 d1 d2 d3 d4 d5 sam samb same sameb amp ampb
-+ vrefp vrefn vcm vcmi ib vdda vssa
++ vrefp vrefn vcm vcmi ib rst vdda vssa
 
 * sampling: every unit takes the input
 xsf1 inp bf_p sam samb vdda vssa tgate
@@ -41,6 +41,9 @@ xreset outp outn sam samb vdda vssa tgate
 * amplifier, every loop-break pair joined
 xota xn xp outp outn cmc ib vcmref bn1 bn2 bn1 bn2 bp1 bp2 bp1 bp2 bnc bnc bpc bpc vdda vssa ota
 xcmfb outp outn cmc vcm vcmref amp ampb sam samb vdda vssa cmfb
+
+* cmc preset during reset, as in the sha
+xpreset cmc rst vcmref vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 * estimated wiring and bottom-plate parasitics
 cwfp bf_p vssa 8f

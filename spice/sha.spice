@@ -1,7 +1,7 @@
 * flip-around sample-and-hold
 * ph1 tracks, ph1e opens the summing nodes first, ph2 flips the sampling caps onto the outputs
 
-.subckt sha vinp vinn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b vcm vcmi ib vdda vssa
+.subckt sha vinp vinn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b vcm vcmi ib rst vdda vssa
 
 * input switches, two gates in parallel for 0.4 pF
 xinp1 vinp ap ph1 ph1b vdda vssa tgate
@@ -27,6 +27,10 @@ xreset outp outn ph1 ph1b vdda vssa tgate
 * amplifier, every loop-break pair joined
 xota xn xp outp outn cmc ib vcmref bn1 bn2 bn1 bn2 bp1 bp2 bp1 bp2 bnc bnc bpc bpc vdda vssa ota
 xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdda vssa cmfb
+
+* cmc has no dc path, so reset presets it to the replica level; a minimum native
+* device keeps the injection on release near 1 fC
+xpreset cmc rst vcmref vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 * estimated wiring and bottom-plate parasitics
 cwap ap vssa 20f

@@ -7,6 +7,9 @@
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda vssa clkgen
 xbias ibias ib_sha ib_mdac1 ib_mdac2 vdda vssa bias
 
+* reset also presets the OTAs' common-mode control
+xrstinv rst_n vssa vssa vdda vdda rst sky130_fd_sc_hd__inv_2
+
 * reference decoupling, 20 pF each on the references and vcm, 5 pF on vcmi
 xdecp vrefp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
 xdecn vrefn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
@@ -17,15 +20,15 @@ xdeci vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=3
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vssa ladder
 
 * front end and first stage; sub1 decides as ph2 ends, with the mdac1 sample
-xsha vinp vinn shap shan ph1 ph1b ph1e ph1eb ph2 ph2b vcm vcmi ib_sha vdda vssa sha
+xsha vinp vinn shap shan ph1 ph1b ph1e ph1eb ph2 ph2b vcm vcmi ib_sha rst vdda vssa sha
 xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 vdda vssa subadc
 xmdac1 shap shan res1p res1n d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vrefp vrefn vcm vcmi ib_mdac1 vdda vssa mdac
++ vrefp vrefn vcm vcmi ib_mdac1 rst vdda vssa mdac
 
 * second stage, clocked the other way round
 xsub2 res1p res1n tap3 tap5 tap7 tap9 tap11 tap13 lat1 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 vdda vssa subadc
 xmdac2 res1p res1n res2p res2n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vrefp vrefn vcm vcmi ib_mdac2 vdda vssa mdac
++ vrefp vrefn vcm vcmi ib_mdac2 rst vdda vssa mdac
 
 * back-end flash
 xflash res2p res2n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lat2

@@ -1,0 +1,65 @@
+# yanpipe
+
+yanpipe is an 8-bit, 10 MS/s pipelined ADC hard macro on SKY130 for the video input of a display or camera-interface chip. A flip-around sample-and-hold feeds two 2.5-bit MDAC stages (gain 4, six comparators each) and a 4-bit flash, and redundant signed-digit (RSD) correction turns the ten raw decisions into an 8-bit code on a ten-bit bus. Every amplifier is the same fully differential, gain-boosted folded-cascode OTA with a switched-capacitor CMFB, and each of its two boosters is a folded cascode with its own continuous-time CMFB. The analog core runs from VDDA and the correction logic from VDDD, each 1.62 to 1.98 V, over −20 to 85 °C, with a full scale of 1.2 Vpp differential.
+
+```
+VINP/VINN ─► SHA ─► MDAC1 ─────► MDAC2 ─────► FLASH (15)
+                     │  ▲         │  ▲          │
+                   SUB1 (6) │   SUB2 (6) │      │      one res_high_po ladder, 1 pF per tap
+                     └──┘─d1      └──┘─d2       └─d3
+CLK ─► CLKGEN ─► ph1, ph2, early phases, strobes
+d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the tools below:
+
+| command | what it does |
+|---|---|
+| `make sim` | netlists the cells, compiles the logic and runs the whole converter on transistors at the typical corner, printing its figures |
+| `make test` | builds everything from source, runs the measurement tests and `signoff run` on every configuration in `signoff/`, and ends with `N passed, N failed` (this is what `.ci/run` calls) |
+
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part of the specification not yet built. CI passes on OPEN and PASS and fails on FAIL and ERROR.
+
+Other tools used as installed: ngspice (with XSPICE d_cosim), xschem with the kit's symbols, Icarus Verilog, Tcl 8.6 with tcllib (math::fourier, tcltest), and the SKY130 PDK under `$PDK_ROOT`.
+
+## Interface
+
+| pin | direction | level | note |
+|---|---|---|---|
+| VINP, VINN | in | VCM ± 0.3 V | full scale 1.2 Vpp differential |
+| VREFP, VREFN | in | 1.1 V, 0.5 V | Vref = 0.6 V, decoupled on chip by 20 pF each |
+| VCM | in | 0.8 V | common mode of input, outputs and references |
+| VCMI | in | 1.0 V | OTA input common mode |
+| IBIAS | in | 20 µA into the pin | mirrored to each OTA |
+| CLK | in | VDDA levels | fs, 50 % duty; the input is sampled on the rising edge |
+| RST_N | in | VDDD levels | asynchronous, active low |
+| TEST_MODE | in | VDDD levels | decoded in a later release; the bus carries the code in both modes |
+| DOUT[9:0] | out | VDDD levels | code on DOUT[9:2], DOUT[1:0] = 0, three clock periods after sampling |
+| VDDA, VSSA, VDDD, VSSD | supply | 1.62 to 1.98 V | analog core and clocks on VDDA, logic alone on VDDD |
+
+The corrected code is 32·D1 + 8·D2 + D3, where D1 and D2 count the fired comparators of the two sub-ADCs (0 to 6) and D3 those of the flash (0 to 15). Code 128 is the first code above zero differential input.
+
+## Timing
+
+CLK low is ph1 and CLK high is ph2, with about 1 ns of non-overlap. The rising edge of CLK ends ph1, and the input is sampled when the early phase ph1e falls. SUB1 and the flash fire as ph2 ends (CLK falling) and SUB2 as ph1 ends (CLK rising). The logic registers D1 and D3 on CLK rise and D2 on CLK fall, each half a period after it settles, and DOUT changes on the third rising edge after sampling.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf cells: `ota`, `cmfb`, `bias`, `tgate`, `comparator`, `ladder`, `clkgen` |
+| `spice/` | SPICE parents: `sha`, `mdac` (used twice), `subadc` (used twice), `flash`, `yanpipe`, and `rsd_logic` (the logic in d_cosim) |
+| `rtl/` | `rsd_logic.sv` |
+| `benches/` | ngspice testbenches, one per bench name in `signoff/yanpipe.toml` |
+| `meas/` | Tcl measurement: RSD correction, SNDR from a 64-point coherent FFT, bench posts |
+| `tests/` | tcltest cases of the measurement, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design notes |
+
+Netlists, the compiled logic and all simulation output go to `build/`, which is never committed.
