@@ -1,4 +1,4 @@
-* converter under test with its bench sources; a deck sets ripple_vpp and includes this
+* converter under test with its bench sources; a deck sets ripple_vpp and ripple_start and includes this
 
 * klu cuts the transient's CPU time by about a third here
 .options klu
@@ -14,9 +14,13 @@
 .param amplitude = {0.3 * 10 ** (-0.1 / 20)}
 .param ripple_period = {1 / 1.40625e6}
 
-* supplies; the ripple source sits in series with vdda
+* supplies; the ripple sits in series with vdda and starts at ripple_start
 vdda vdda_clean 0 {vdd}
-vripple vdda_ripple vdda_clean pulse({-ripple_vpp / 2} {ripple_vpp / 2} 10n 1n 1n {ripple_period / 2 - 1n} {ripple_period})
+vwave wave 0 pulse({-ripple_vpp / 2} {ripple_vpp / 2} 10n 1n 1n {ripple_period / 2 - 1n} {ripple_period})
+rwave wave 0 1meg
+vgate gate 0 pwl(0 0 {ripple_start + 1n} 0 {ripple_start + 2n} 1)
+rgate gate 0 1meg
+bripple vdda_ripple vdda_clean v = v(wave) * v(gate)
 rdda vdda_ripple vdda 0.2
 vddd vddd_source 0 {vddd}
 rddd vddd_source vddd 0.2

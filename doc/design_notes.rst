@@ -32,3 +32,51 @@ Slow strobe edge
 
 Missing junction capacitance of kit gates
    The kit's standard-cell SPICE carries no ad, as, pd or ps, so the gates' diffusion capacitance is missing from every simulation (about 15 fF on an inv_16 output, some 5 % of a phase net). Delays and edges read slightly fast and the measured gap is a lower bound.
+
+OTA and CMFB
+------------
+
+PMOS bias and fold level
+   With standard pfet_01v8 devices the fold nodes sat 0.6 V below VDDA and the ibias pin at 0.54 V, because their threshold near 1 V broke the mixed-device replica. Every PMOS in the OTA is now a pfet_01v8_lvt.
+
+Gain of 62.6 dB at ss_cold
+   The PMOS booster's CMFB sensed with a PMOS pair that had no headroom at 1.62 V, so its tail entered triode and the NMOS cascode sources rose to 0.68 V. An lvt NMOS sensing pair, whose VGS tracks the cascode's, now controls the booster's PMOS sources.
+
+Booster loop margin of 31 to 34 degrees
+   The booster's own cascode node put a pole near 450 MHz. The output branches now carry 15 µA with 10 µA per input device, and each booster output carries 100 fF of MIM.
+
+Booster CMFB margin of -3 degrees
+   The control diode drove three times its own size of long devices. The controlled devices now equal the diode, at L = 0.5 µm.
+
+Booster cascodes in triode
+   At ss_hot, and at ff with 85 °C and 1.62 V, the booster cascodes' bias did not track the booster output levels. They are now biased from the replica references.
+
+CMFB common-mode error of up to 217 mV
+   Charge injection of the 12 µm transmission gates into the 25 fF refresh caps moved the output common mode by -125 mV at tt and +217 mV at ss_cold. The CMFB switches are minimum-size native and lvt pairs drawn in the cell, which keep the error within 3.1 mV at every corner.
+
+CMFB start-up from the rail
+   The common-mode control node has no DC path and carries about 1 pF of gate, so after the operating point the switched-capacitor CMFB took about 3.5 µs to pull the outputs from the rail, and the first whole-converter run showed a common-mode error of 940 mV. Reset now presets each OTA's cmc to its replica level through a minimum native device, so the operating point starts at the settled state.
+
+Converter and benches
+---------------------
+
+Clock generator CPU time
+   The whole converter at tt took 1495 CPU-seconds. Eighteen inv_16 cells (576 of the clock generator's 770 transistors) drove the phases and strobes, and with the clock generator replaced by ideal phases the same run took 392 s. One inv_16 now drives each phase and its complement, which slows the phase edges to about 0.6 ns and keeps 0.77 ns of non-overlap at ff_cold.
+
+Comparator and ladder
+---------------------
+
+Slow decision
+   With 4/0.75 µm inputs and latch devices at L = 0.3 µm the decision took 1.46 ns at ss_cold. The inputs are now 6/0.5 µm (the same area), the latch devices are at L = 0.15 µm and W = 4 µm, and the inverter and NOR stages are faster, which gives 1.38 ns.
+
+Systematic trip error at m = 7
+   At the outer taps the low-side pair is nearly off, so the kick on the signal gate (about -46 mV on 500 fF) against the kick on the tap (about -18 mV on 1 pF) and the 5 mV common-mode error shift the trip point by +18 to +21 mV. A smaller tail helps only at the cost of speed (W = 1.5 µm gave 14 mV and 1.52 ns at ss_cold). Wider latch devices brought the mismatch sigma at m = 7 from 8.8 to 7.6 mV.
+
+Separate tails for the two pairs
+   Giving each pair its own tail made the m = 7 error worse (22.6 mV), so the pairs share one tail.
+
+Bench polarity and timestep
+   The half-difference sources of the first comparator bench had the wrong polarity. A 100 ps timestep moved the m = 7 trip by 2 mV and broke the decision-time measure, while 50 ps agrees with 20 ps.
+
+Ripple bench after a reset
+   The first ripple bench ran two transients in one ngspice process, with `alterparam` and `reset` between them. The logic in d_cosim does not restart after a reset, so the second record's bus stayed at zero and the post failed the run. The bench now runs one transient of 140 periods, with 64 clean samples first and the ripple switched on after 70 periods.

@@ -220,25 +220,27 @@ test record-common-mode-worst {the worst common-mode error is found above and be
 
 test ripple-loss {the ripple post subtracts the rippled SNDR from the clean one} -body {
     set folder [scratch]
-    synthetic::write_record $folder [synthetic::sine 64 29 0.59] name clean_record.txt
-    set inputs [lmap x [synthetic::sine 64 29 0.59] y [synthetic::sine 64 9 0.01] {expr {$x + $y}}]
-    synthetic::write_record $folder $inputs name ripple_record.txt
-    synthetic::write_log $folder 100.0 120.0
+    set clean [synthetic::sine 64 29 0.59]
+    set rippled [lmap x $clean y [synthetic::sine 64 9 0.01] {expr {$x + $y}}]
+    synthetic::write_record $folder [concat $clean [lrepeat 6 0.0] $rippled] name ripple_record.txt
+    synthetic::write_setup [file join $folder clean_setup.txt] 1e-7 2.5e-8 64
+    synthetic::write_setup [file join $folder ripple_setup.txt] 1e-7 [expr {2.5e-8 + 70 * 1e-7}] 64
+    synthetic::write_log $folder 1800.0
     lassign [run_post ripple_post.tcl $folder] code output
-    regexp {sndr_clean_db = ([0-9.]+)} $output -> clean
-    regexp {sndr_ripple_db = ([0-9.]+)} $output -> rippled
+    regexp {sndr_clean_db = ([0-9.]+)} $output -> clean_db
+    regexp {sndr_ripple_db = ([0-9.]+)} $output -> ripple_db
     regexp {sndr_loss_db = (-?[0-9.]+)} $output -> loss
-    list $code [expr {$clean > 45.0}] [expr {$rippled < $clean - 3.0}] \
-        [expr {abs($loss - ($clean - $rippled)) < 0.002}] [regexp {cpu_s = 220.0\M} $output]
+    list $code [expr {$clean_db > 45.0}] [expr {$ripple_db < $clean_db - 3.0}] \
+        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {cpu_s = 1800.0\M} $output]
 } -result {0 1 1 1 1}
 
-test ripple-one-run {a ripple log with one transient fails} -body {
+test ripple-missing-setup {a ripple run without the second setup fails} -body {
     set folder [scratch]
-    synthetic::write_record $folder [synthetic::sine 64 29 0.59] name clean_record.txt
-    synthetic::write_record $folder [synthetic::sine 64 29 0.59] name ripple_record.txt
-    synthetic::write_log $folder 100.0
+    synthetic::write_record $folder [synthetic::sine 134 29 0.59] name ripple_record.txt
+    synthetic::write_setup [file join $folder clean_setup.txt] 1e-7 2.5e-8 64
+    synthetic::write_log $folder 1800.0
     lassign [run_post ripple_post.tcl $folder] code output
-    list $code [string match "*1 transients, expected 2*" $output]
+    list $code [string match "*ripple_setup.txt*" $output]
 } -result {1 1}
 
 cleanupTests

@@ -45,9 +45,7 @@ proc synthetic::write_record {folder inputs args} {
     set raw [lmap input $inputs {decisions $input}]
     lappend raw {*}[lrepeat 4 [decisions 0.0]]
 
-    set handle [open [file join $folder adc_setup.txt] w]
-    puts $handle "period $period\nfirst_sample $first\nsamples $count\nsignal_bin 29\nvdda $vdda\nvddd $vddd"
-    close $handle
+    write_setup [file join $folder adc_setup.txt] $period $first $count $vdda $vddd
 
     set header time
     foreach {prefix width} {d1_ 6 d2_ 6 d3_ 15 dout 10} {
@@ -87,6 +85,12 @@ proc synthetic::write_record {folder inputs args} {
         lappend row 0.8
         puts $handle $row
     }
+    close $handle
+}
+
+proc synthetic::write_setup {path period first count {vdda 1.8} {vddd 1.8}} {
+    set handle [open $path w]
+    puts $handle "period $period\nfirst_sample $first\nsamples $count\nsignal_bin 29\nvdda $vdda\nvddd $vddd"
     close $handle
 }
 

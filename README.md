@@ -49,6 +49,19 @@ The corrected code is 32·D1 + 8·D2 + D3, where D1 and D2 count the fired compa
 
 CLK low is ph1 and CLK high is ph2, with about 1 ns of non-overlap. The rising edge of CLK ends ph1, and the input is sampled when the early phase ph1e falls. SUB1 and the flash fire as ph2 ends (CLK falling) and SUB2 as ph1 ends (CLK rising). The logic registers D1 and D3 on CLK rise and D2 on CLK fall, each half a period after it settles, and DOUT changes on the third rising edge after sampling.
 
+## Switches
+
+Every switch is a transmission gate of a native nfet_03v3_nvt (12/0.5 µm) and a pfet_01v8_lvt (12/0.35 µm), because standard-Vt devices with body effect are both off at mid-rail at ss_cold and 1.62 V. The `tgate` bench sweeps the switched node over 0.45 to 1.15 V through 50 Ω (schematic, `signoff sim signoff/yanpipe.toml tgate`):
+
+| corner | on-resistance, worst (Ω) | best (Ω) | spread (Ω) | at VCMI (Ω) |
+|---|---|---|---|---|
+| tt | 182.9 | 163.0 | 19.9 | 177.6 |
+| ss_hot | 269.3 | 230.5 | 38.8 | 258.1 |
+| ss_cold | 214.3 | 151.8 | 62.5 | 196.8 |
+| ff_cold | 126.4 | 118.0 | 8.3 | 124.0 |
+
+The budget is 300 Ω worst and 150 Ω of spread at both ss corners. The CMFB switches are minimum-size pairs of the same device types inside the cell, because the larger gate's charge injection into the 25 fF refresh caps moved the output common mode by up to 217 mV.
+
 ## Files
 
 | folder | contents |
