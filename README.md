@@ -13,7 +13,33 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no block is drawn yet), from `signoff run signoff/yanpipe.toml` with the locked corners. The worst corner is named, and only the comparator row draws mismatch.
+
+| row | limit | result | worst at | bench | status |
+|---|---|---|---|---|---|
+| SNDR, typical | ≥ 44 dB | 25.0 dB | tt | adc | not met |
+| SNDR, every corner | ≥ 44 dB | 18.9 dB (31.8 at ss_hot) | ff_cold | adc | not met |
+| SNDR loss with supply ripple | ≤ 1.5 dB | 1.91 dB at tt (25.0 dB clean, 23.1 dB with ripple) | tt; the ss corners are not recorded here | ripple | not met |
+| OTA DC gain over ±0.6 V | ≥ 66 dB | 77.5 dB | ss_hot | ota_gain | met |
+| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.033 % | ss_hot | settling | met |
+| phase margin, MDAC1 loop | ≥ 60° | 84.9° | tt | loop | met |
+| phase margin, CMFB loops | ≥ 50° | 83.0° | ss_cold | loop | met |
+| phase margin, SHA loop | ≥ 60° | 78.8° | ff_cold | loop | met |
+| phase margin, MDAC2 loop | ≥ 60° | 81.4° | ff_cold | loop | met |
+| phase margin, booster loops | ≥ 60° | 78.3° | ff_cold | loop | met |
+| phase margin, booster CMFB loops | ≥ 50° | 62.6° | ff_cold | loop | met |
+| MDAC1 loop crossover | ≥ 32 MHz (48 at tt) | 51.1 MHz (64.4 at tt) | ss_hot | loop | met |
+| SHA gain error after power-up | ≤ 0.5 % | 0.089 % | ff_cold | startup | met |
+| comparator trip error, 20 mismatch samples | ±37.5 mV | 34.4 mV | tt, sample 18 | comparator | met |
+| power at 10 MS/s | ≤ 18 mW | | | typical | not built |
+| model against transistors | ≤ 1.5 dB | | | typical | not built |
+| DNL, INL, missing codes | ±0.5 LSB, ±1 LSB, 0 | | | model | not built |
+| logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | not built |
+| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 24.3 dB | tt | adc | not met |
+
+SNDR is held down by kickback. When a strobe fires, each comparator injects about 8.8 fC into the node it shares with its neighbours, and the shared nodes carry only a few hundred femtofarads while their stage is in its phase change. In the typical run this moves decisions by up to 160 mV in SUB1 (the redundancy covers 75 mV) and by up to 430 mV in the flash, which covers nothing. The bus itself is exact: the post checks every word against the correction of the recorded decisions. `signoff/pending` lists every row above that is not met or not built.
+
+One whole-converter transient at tt costs about 930 CPU-seconds (adc bench, one thread), against a budget of 8 CPU-minutes. The cost sits in the clock edges: 27 comparators regenerate and the clock generator's drivers switch at every edge, and with ideal phases in place of the clock generator the same record took 392 s. The ripple bench runs 140 periods in one transient and costs about twice as much.
 
 ## Use
 
