@@ -80,3 +80,10 @@ Bench polarity and timestep
 
 Ripple bench after a reset
    The first ripple bench ran two transients in one ngspice process, with `alterparam` and `reset` between them. The logic in d_cosim does not restart after a reset, so the second record's bus stayed at zero and the post failed the run. The bench now runs one transient of 140 periods, with 64 clean samples first and the ripple switched on after 70 periods.
+
+Comparator kickback in the converter
+   The whole converter reaches only 25 dB at tt. Each comparator injects about 8.8 fC per input when its strobe fires, mostly common mode through Cgs as the tail collapses, and the shared nodes carry a few hundred femtofarads at that instant, because the next stage's top plates have just opened. Decisions move by up to 160 mV in SUB1, 67 mV in SUB2 and 430 mV in the flash, and the flash tolerates none of it. Smaller inputs (2/0.5 µm) with 1 pF of MIM on the SHA output and on the flash inputs brought the code error from 6.7 to 1.5 LSB rms in a 16-sample run at tt.
+
+   A fix is being evaluated and is not yet in the cells. It puts a strobe-driven dummy device on every comparator input, to hand back the channel charge as the strobe rises, and 9 kΩ of res_high_po between each input and its gate, so that each pair's self-kick cancels at threshold before it reaches the shared node. It adds 1 pF of MIM a side on the SHA output and 2 pF on the flash inputs. In 16-sample runs of the whole converter at tt the code error fell to 0.49 LSB rms, with SUB1 within 43 mV, SUB2 within 67 mV and two flash decisions 67 mV off. The comparator row kept a margin of about 5 mV over ten seeds at tt and ss_cold, and the decision at ss_cold slowed to 1.48 ns. It has not yet been run through the benches.
+
+   Two hazards were found on the way. The dummies load lat2 four times as much, and the strobe then rose 0.32 ns after ph2e, when the SHA output was already collapsing as ph2 fell. MDAC1's output, which cannot take more capacitance, dips 250 mV in common mode when SUB2 fires just after its feedback opens.
