@@ -61,7 +61,7 @@ Converter and benches
 ---------------------
 
 Clock generator CPU time
-   The whole converter at tt took 1495 CPU-seconds. Eighteen inv_16 cells (576 of the clock generator's 770 transistors) drove the phases and strobes, and with the clock generator replaced by ideal phases the same run took 392 s. One inv_16 now drives each phase and its complement, which slows the phase edges to about 0.6 ns and keeps 0.77 ns of non-overlap at ff_cold.
+   The whole converter at tt took 1495 CPU-seconds. Eighteen inv_16 cells (576 of the clock generator's 770 transistors) drove the phases and strobes, and in a scratch run with pulse sources in place of the clock generator the same record took 392 s. One inv_16 now drives each phase and its complement, which slows the phase edges to about 0.6 ns and keeps 0.77 ns of non-overlap at ff_cold.
 
 Comparator and ladder
 ---------------------

@@ -39,7 +39,7 @@ Every figure comes from the schematic (no block is drawn yet), from `signoff run
 
 SNDR is held down by kickback. When a strobe fires, each comparator injects about 8.8 fC into the node it shares with its neighbours, and the shared nodes carry only a few hundred femtofarads while their stage is in its phase change. In the typical run this moves decisions by up to 160 mV in SUB1 (the redundancy covers 75 mV) and by up to 430 mV in the flash, which covers nothing. The bus itself is exact: the post checks every word against the correction of the recorded decisions. `signoff/pending` lists every row above that is not met or not built.
 
-One whole-converter transient at tt costs about 930 CPU-seconds (adc bench, one thread), against a budget of 8 CPU-minutes. The cost sits in the clock edges: 27 comparators regenerate and the clock generator's drivers switch at every edge, and with ideal phases in place of the clock generator the same record took 392 s. The ripple bench runs 140 periods in one transient and costs about twice as much.
+One whole-converter transient at tt costs about 930 CPU-seconds (adc bench, one thread), against a budget of 8 CPU-minutes. The cost sits in the clock edges: 27 comparators regenerate and the clock generator's drivers switch at every edge, and in a scratch run with pulse sources in place of the clock generator the same record took 392 s. The ripple bench runs 140 periods in one transient and costs about twice as much.
 
 ## Use
 
