@@ -19,7 +19,7 @@ Every figure comes from the schematic (no block is drawn yet), from `signoff run
 |---|---|---|---|---|---|
 | SNDR, typical | ≥ 44 dB | 25.0 dB | tt | adc | not met |
 | SNDR, every corner | ≥ 44 dB | 18.9 dB (31.8 at ss_hot) | ff_cold | adc | not met |
-| SNDR loss with supply ripple | ≤ 1.5 dB | 1.91 dB at tt (25.0 dB clean, 23.1 dB with ripple) | tt; the ss corners are not recorded here | ripple | not met |
+| SNDR loss with supply ripple | ≤ 1.5 dB | 1.91 dB (25.0 dB clean, 23.1 dB with ripple); 1.21 dB at ss_hot, −1.24 dB at ss_cold | tt | ripple | not met |
 | OTA DC gain over ±0.6 V | ≥ 66 dB | 77.5 dB | ss_hot | ota_gain | met |
 | MDAC1 settling at 40 ns | ≤ 0.2 % | 0.033 % | ss_hot | settling | met |
 | phase margin, MDAC1 loop | ≥ 60° | 84.9° | tt | loop | met |
@@ -39,7 +39,7 @@ Every figure comes from the schematic (no block is drawn yet), from `signoff run
 
 SNDR is held down by kickback. When a strobe fires, each comparator injects about 8.8 fC into the node it shares with its neighbours, and the shared nodes carry only a few hundred femtofarads while their stage is in its phase change. In the typical run this moves decisions by up to 160 mV in SUB1 (the redundancy covers 75 mV) and by up to 430 mV in the flash, which covers nothing. The bus itself is exact: the post checks every word against the correction of the recorded decisions. `signoff/pending` lists every row above that is not met or not built.
 
-One whole-converter transient at tt costs about 930 CPU-seconds (adc bench, one thread), against a budget of 8 CPU-minutes. The cost sits in the clock edges: 27 comparators regenerate and the clock generator's drivers switch at every edge, and in a scratch run with pulse sources in place of the clock generator the same record took 392 s. The ripple bench runs 140 periods in one transient and costs about twice as much.
+One whole-converter transient at tt costs about 930 CPU-seconds (adc bench, one thread), against a budget of 8 CPU-minutes, and a whole CI run took 46 minutes on 8 cores. The cost sits in the clock edges: 27 comparators regenerate and the clock generator's drivers switch at every edge, and in a scratch run with pulse sources in place of the clock generator the same record took 392 s. The ripple bench runs 140 periods in one transient and costs about twice as much.
 
 ## Use
 
