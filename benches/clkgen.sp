@@ -128,6 +128,16 @@ let skew2e = most(abs(ph2e_off - ph2eb_off), abs(ph2e_on - ph2eb_on))
 let skew = most(most(skew1, skew2), most(skew1e, skew2e))
 
 let strobe = least(lat1_on - most(ph1e_off, ph1eb_off), lat2_on - most(ph2e_off, ph2eb_off))
+
+* strobe rules: the tail conducts only once the native top-plate switch is off
+* (gate below vcmi, its threshold taken as zero), and the driving stage's main
+* phase falls late enough for the slowest decision plus 0.5 ns
+meas tran ph1e_native_off when v(ph1e)=1.0 fall=2
+meas tran ph2e_native_off when v(ph2e)=1.0 fall=2
+meas tran lat1_tail_on when v(lat1)=0.4 rise=2
+meas tran lat2_tail_on when v(lat2)=0.4 rise=2
+let after_early = least(lat1_tail_on - ph1e_native_off, lat2_tail_on - ph2e_native_off)
+let before_main = least(ph1_off - lat1_on, ph2_off - lat2_on)
 let strobe_width = least(lat1_width, lat2_width)
 
 * 10-90 % edges of every output
@@ -156,6 +166,10 @@ echo "nonoverlap_ns = $&nonoverlap"
 echo "early_ns = $&early"
 echo "skew_ns = $&skew_worst"
 echo "strobe_delay_ns = $&strobe_delay"
+let strobe_after_early = after_early * 1e9
+let main_after_strobe = before_main * 1e9
+echo "strobe_after_early_ns = $&strobe_after_early"
+echo "main_after_strobe_ns = $&main_after_strobe"
 echo "strobe_high_ns = $&strobe_high"
 echo "rise_ns = $&rise"
 echo "fall_ns = $&fall"

@@ -60,7 +60,7 @@ cwr2n res2n vssa 30f
 vperiod period_node 0 {period}
 rperiod period_node 0 1meg
 
-.save v(ph1) v(res1p) v(res1n) v(shap) v(shan) v(vcm) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5)
+.save v(ph1) v(ph1e) v(res1p) v(res1n) v(shap) v(shan) v(vcm) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5)
 
 .control
 set num_threads=1
@@ -76,7 +76,9 @@ let supply = @vdda[dc]
 let half = supply / 2
 let after = 6 * period
 meas tran amplify_start when v(ph1)=$&half rise=1 td=$&after
-meas tran amplify_end when v(ph1)=$&half fall=1 td=$&after
+* the final value is the one mdac2 takes as ph1e falls; sub2 strobes just after
+* and its kick reaches res1 before ph1 itself falls
+meas tran amplify_end when v(ph1e)=$&half fall=1 td=$&after
 let at40 = amplify_start + 40n
 let atend = amplify_end - 1n
 meas tran residue40 find residue at=$&at40

@@ -41,10 +41,6 @@ C {sky130_stdcells/inv_12.sym} 0 800 0 0 {name=x17 VGND=vssa VNB=vssa VPB=vdda V
 C {lab_pin.sym} -40 800 0 0 {name=l18 lab=ph1_early}
 C {lab_pin.sym} 40 800 0 1 {name=l19 lab=ph1eb}
 T {top-plate switches, 0.2 ns edge} -40 825 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s15_1.sym} 0 900 0 0 {name=x18 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 900 0 0 {name=l20 lab=ph1_early}
-C {lab_pin.sym} 40 900 0 1 {name=l21 lab=ph1_lead}
-T {ph1e leads ph1 by 0.35 ns} -40 925 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 0 1000 0 0 {name=x19 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1000 0 0 {name=l22 lab=ph1_lead}
 C {lab_pin.sym} 40 1000 0 1 {name=l23 lab=ph1_main}
@@ -90,10 +86,6 @@ C {sky130_stdcells/inv_12.sym} 800 100 0 0 {name=x27 VGND=vssa VNB=vssa VPB=vdda
 C {lab_pin.sym} 760 100 0 0 {name=l53 lab=ph2_early}
 C {lab_pin.sym} 840 100 0 1 {name=l54 lab=ph2eb}
 T {top-plate switches, 0.2 ns edge} 760 125 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s15_1.sym} 800 200 0 0 {name=x28 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 200 0 0 {name=l55 lab=ph2_early}
-C {lab_pin.sym} 840 200 0 1 {name=l56 lab=ph2_lead}
-T {ph2e leads ph2 by 0.35 ns} 760 225 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 800 300 0 0 {name=x29 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 300 0 0 {name=l57 lab=ph2_lead}
 C {lab_pin.sym} 840 300 0 1 {name=l58 lab=ph2_main}
@@ -111,7 +103,7 @@ C {lab_pin.sym} 760 900 0 0 {name=l69 lab=ph2_main}
 C {lab_pin.sym} 840 900 0 1 {name=l70 lab=ph2b}
 T {one: lighter pmos gate load} 760 925 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_4.sym} 1200 0 0 0 {name=x31 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 0 0 0 {name=l75 lab=ph1_early_n}
+C {lab_pin.sym} 1160 0 0 0 {name=l75 lab=ph1_strobe_wait}
 C {lab_pin.sym} 1240 0 0 1 {name=l76 lab=lat1_pre}
 T {predriver} 1160 25 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_12.sym} 1200 100 0 0 {name=x32 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
@@ -119,7 +111,7 @@ C {lab_pin.sym} 1160 100 0 0 {name=l77 lab=lat1_pre}
 C {lab_pin.sym} 1240 100 0 1 {name=l78 lab=lat1}
 T {six comparators, 0.2 ns rise} 1160 125 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_4.sym} 1200 200 0 0 {name=x41 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 200 0 0 {name=l79 lab=ph2_early_n}
+C {lab_pin.sym} 1160 200 0 0 {name=l79 lab=ph2_strobe_wait}
 C {lab_pin.sym} 1240 200 0 1 {name=l80 lab=lat2_pre}
 T {predriver} 1160 225 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_16.sym} 1200 300 0 0 {name=x42 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
@@ -143,3 +135,43 @@ C {opin.sym} -300 80 0 0 {name=p10 lab=lat1}
 C {opin.sym} -300 100 0 0 {name=p11 lab=lat2}
 C {iopin.sym} -300 120 0 0 {name=p12 lab=vdda}
 C {iopin.sym} -300 140 0 0 {name=p13 lab=vssa}
+C {sky130_stdcells/or2_2.sym} 1600 1300 0 0 {name=x18o VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1540 1280 0 0 {name=lx18oa lab=ph1_early}
+C {lab_pin.sym} 1540 1320 0 0 {name=lx18ob lab=ph1_late}
+C {lab_pin.sym} 1660 1300 0 1 {name=lx18oc lab=ph1_lead}
+T {rises with the early phase, falls late} 1560 1325 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_2.sym} 2400 600 0 0 {name=x28o VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2340 580 0 0 {name=lx28oa lab=ph2_early}
+C {lab_pin.sym} 2340 620 0 0 {name=lx28ob lab=ph2_late}
+C {lab_pin.sym} 2460 600 0 1 {name=lx28oc lab=ph2_lead}
+T {rises with the early phase, falls late} 2360 625 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 3200 0 0 0 {name=x31w VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3160 0 0 0 {name=lx31wa lab=ph1_early_n}
+C {lab_pin.sym} 3240 0 0 1 {name=lx31wb lab=ph1_strobe_wait}
+T {strobe waits for the top-plate switch to open} 3160 25 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 3200 200 0 0 {name=x41w VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 3160 200 0 0 {name=lx41wa lab=ph2_early_n}
+C {lab_pin.sym} 3240 200 0 1 {name=lx41wb lab=ph2_strobe_wait}
+T {strobe waits for the top-plate switch to open} 3160 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=R18 W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
+T {26 k and 100 fF, main phase falls after every decision on the node} 1640 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 870 0 1 {name=lx18ra lab=ph1_early}
+C {lab_pin.sym} 1600 930 0 1 {name=lx18rb lab=ph1_ramp}
+C {lab_pin.sym} 1580 900 0 0 {name=lx18rc lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=C18 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 1 {name=lx18ca lab=ph1_ramp}
+C {lab_pin.sym} 1600 1130 0 1 {name=lx18cb lab=vssa}
+C {sky130_stdcells/buf_2.sym} 1900 1000 0 0 {name=x18b VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1860 1000 0 0 {name=lx18ba lab=ph1_ramp}
+C {lab_pin.sym} 1940 1000 0 1 {name=lx18bb lab=ph1_late}
+C {sky130_fd_pr/res_high_po.sym} 2400 200 0 0 {name=R28 W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
+T {26 k and 100 fF, main phase falls after every decision on the node} 2440 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 170 0 1 {name=lx28ra lab=ph2_early}
+C {lab_pin.sym} 2400 230 0 1 {name=lx28rb lab=ph2_ramp}
+C {lab_pin.sym} 2380 200 0 0 {name=lx28rc lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=C28 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2400 370 0 1 {name=lx28ca lab=ph2_ramp}
+C {lab_pin.sym} 2400 430 0 1 {name=lx28cb lab=vssa}
+C {sky130_stdcells/buf_2.sym} 2700 300 0 0 {name=x28b VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2660 300 0 0 {name=lx28ba lab=ph2_ramp}
+C {lab_pin.sym} 2740 300 0 1 {name=lx28bb lab=ph2_late}

@@ -28,7 +28,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {3 um2: 5 mV sigma} -260 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 370 0 1 {name=l5 lab=left}
-C {lab_pin.sym} -320 400 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} -320 400 0 0 {name=l6 lab=ginp}
 C {lab_pin.sym} -280 430 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -280 400 0 1 {name=l8 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} -100 400 0 0 {name=M3 L=0.5 W=6 nf=2 mult=1
@@ -37,7 +37,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {matches the signal pair} -60 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 370 0 1 {name=l9 lab=left}
-C {lab_pin.sym} -120 400 0 0 {name=l10 lab=refn}
+C {lab_pin.sym} -120 400 0 0 {name=l10 lab=grefn}
 C {lab_pin.sym} -80 430 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} -80 400 0 1 {name=l12 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=M4 L=0.5 W=6 nf=2 mult=1
@@ -46,7 +46,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {matches the signal pair} 140 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 370 0 1 {name=l13 lab=right}
-C {lab_pin.sym} 80 400 0 0 {name=l14 lab=refp}
+C {lab_pin.sym} 80 400 0 0 {name=l14 lab=grefp}
 C {lab_pin.sym} 120 430 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 120 400 0 1 {name=l16 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M5 L=0.5 W=6 nf=2 mult=1
@@ -55,7 +55,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {3 um2: 5 mV sigma} 340 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 370 0 1 {name=l17 lab=right}
-C {lab_pin.sym} 280 400 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 280 400 0 0 {name=l18 lab=ginn}
 C {lab_pin.sym} 320 430 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 320 400 0 1 {name=l20 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M6 L=0.15 W=4 nf=2 mult=1
@@ -238,3 +238,39 @@ C {lab_pin.sym} 1520 -230 0 1 {name=l97 lab=qb}
 C {lab_pin.sym} 1480 -200 0 0 {name=l98 lab=q}
 C {lab_pin.sym} 1520 -170 0 1 {name=l99 lab=vssa}
 C {lab_pin.sym} 1520 -200 0 1 {name=l100 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} -1400 400 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {20 k and 100 fF hold the kick on the gate} -1360 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1400 370 0 1 {name=lr0a lab=inp}
+C {lab_pin.sym} -1400 430 0 1 {name=lr0b lab=ginp}
+C {lab_pin.sym} -1420 400 0 0 {name=lr0c lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 600 0 0 {name=C1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {100 fF holds the gate's own kick} -1360 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1400 570 0 1 {name=lc0a lab=ginp}
+C {lab_pin.sym} -1400 630 0 1 {name=lc0b lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} -1200 400 0 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {same on every gate} -1160 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1200 370 0 1 {name=lr1a lab=inn}
+C {lab_pin.sym} -1200 430 0 1 {name=lr1b lab=ginn}
+C {lab_pin.sym} -1220 400 0 0 {name=lr1c lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1200 600 0 0 {name=C2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {matches the others} -1160 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1200 570 0 1 {name=lc1a lab=ginn}
+C {lab_pin.sym} -1200 630 0 1 {name=lc1b lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} -1000 400 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {same on every gate} -960 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1000 370 0 1 {name=lr2a lab=refp}
+C {lab_pin.sym} -1000 430 0 1 {name=lr2b lab=grefp}
+C {lab_pin.sym} -1020 400 0 0 {name=lr2c lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 600 0 0 {name=C3 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {matches the others} -960 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1000 570 0 1 {name=lc2a lab=grefp}
+C {lab_pin.sym} -1000 630 0 1 {name=lc2b lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} -800 400 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {same on every gate} -760 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} -800 370 0 1 {name=lr3a lab=refn}
+C {lab_pin.sym} -800 430 0 1 {name=lr3b lab=grefn}
+C {lab_pin.sym} -820 400 0 0 {name=lr3c lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 600 0 0 {name=C4 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {matches the others} -760 620 0 0 0.2 0.2 {}
+C {lab_pin.sym} -800 570 0 1 {name=lc3a lab=grefn}
+C {lab_pin.sym} -800 630 0 1 {name=lc3b lab=vssa}

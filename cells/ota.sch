@@ -35,7 +35,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MB7 L=1 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=vrefn}
+C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=pcas_level}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=vssa}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vssa}
@@ -45,8 +45,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l17 lab=xrefn}
-C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=vrefn}
-C {lab_pin.sym} 2020 30 0 1 {name=l19 lab=vrefn}
+C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=pcas_level}
+C {lab_pin.sym} 2020 30 0 1 {name=l19 lab=pcas_level}
 C {lab_pin.sym} 2020 0 0 1 {name=l20 lab=vdda}
 T {pmos cascode replica} 2060 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=MB9 L=0.5 W=1.5 nf=1 mult=1
@@ -54,7 +54,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l21 lab=vdda}
-C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=vrefn}
+C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=pcas_level}
 C {lab_pin.sym} 2520 30 0 1 {name=l23 lab=xrefn}
 C {lab_pin.sym} 2520 0 0 1 {name=l24 lab=vdda}
 T {triode, sets fold node vds} 2560 -70 0 0 0.2 0.2 {}
@@ -64,15 +64,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l25 lab=vdda}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=ibias}
-C {lab_pin.sym} 20 330 0 1 {name=l27 lab=vrefp}
+C {lab_pin.sym} 20 330 0 1 {name=l27 lab=ncas_level}
 C {lab_pin.sym} 20 300 0 1 {name=l28 lab=vdda}
 T {10 ua} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MB11 L=0.3 W=1.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 270 0 1 {name=l29 lab=vrefp}
-C {lab_pin.sym} 480 300 0 0 {name=l30 lab=vrefp}
+C {lab_pin.sym} 520 270 0 1 {name=l29 lab=ncas_level}
+C {lab_pin.sym} 480 300 0 0 {name=l30 lab=ncas_level}
 C {lab_pin.sym} 520 330 0 1 {name=l31 lab=xrefp}
 C {lab_pin.sym} 520 300 0 1 {name=l32 lab=vssa}
 T {nmos cascode replica} 560 230 0 0 0.2 0.2 {}
@@ -81,7 +81,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l33 lab=xrefp}
-C {lab_pin.sym} 980 300 0 0 {name=l34 lab=vrefp}
+C {lab_pin.sym} 980 300 0 0 {name=l34 lab=ncas_level}
 C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=vssa}
 C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vssa}
 T {triode, sets sink vds} 1060 230 0 0 0.2 0.2 {}
@@ -99,7 +99,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l41 lab=xcm}
-C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=vrefn}
+C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=pcas_level}
 C {lab_pin.sym} 2020 330 0 1 {name=l43 lab=vcmref}
 C {lab_pin.sym} 2020 300 0 1 {name=l44 lab=vdda}
 T {cascode replica} 2060 230 0 0 0.2 0.2 {}
@@ -108,7 +108,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 1 {name=l45 lab=vcmref}
-C {lab_pin.sym} 2480 300 0 0 {name=l46 lab=vrefp}
+C {lab_pin.sym} 2480 300 0 0 {name=l46 lab=ncas_level}
 C {lab_pin.sym} 2520 330 0 1 {name=l47 lab=zcm}
 C {lab_pin.sym} 2520 300 0 1 {name=l48 lab=vssa}
 T {cascode replica} 2560 230 0 0 0.2 0.2 {}
@@ -279,7 +279,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l121 lab=nbf1}
-C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=vrefn}
+C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=pcas_level}
 C {lab_pin.sym} 20 1530 0 1 {name=l123 lab=bno1}
 C {lab_pin.sym} 20 1500 0 1 {name=l124 lab=vdda}
 T {fast cascode node} 60 1430 0 0 0.2 0.2 {}
@@ -288,7 +288,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1470 0 1 {name=l125 lab=nbf2}
-C {lab_pin.sym} 480 1500 0 0 {name=l126 lab=vrefn}
+C {lab_pin.sym} 480 1500 0 0 {name=l126 lab=pcas_level}
 C {lab_pin.sym} 520 1530 0 1 {name=l127 lab=bno2}
 C {lab_pin.sym} 520 1500 0 1 {name=l128 lab=vdda}
 T {fast cascode node} 560 1430 0 0 0.2 0.2 {}
@@ -297,7 +297,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 1 {name=l129 lab=bno1}
-C {lab_pin.sym} 980 1500 0 0 {name=l130 lab=vrefp}
+C {lab_pin.sym} 980 1500 0 0 {name=l130 lab=ncas_level}
 C {lab_pin.sym} 1020 1530 0 1 {name=l131 lab=nbs1}
 C {lab_pin.sym} 1020 1500 0 1 {name=l132 lab=vssa}
 T {cascode} 1060 1430 0 0 0.2 0.2 {}
@@ -306,7 +306,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l133 lab=bno2}
-C {lab_pin.sym} 1480 1500 0 0 {name=l134 lab=vrefp}
+C {lab_pin.sym} 1480 1500 0 0 {name=l134 lab=ncas_level}
 C {lab_pin.sym} 1520 1530 0 1 {name=l135 lab=nbs2}
 C {lab_pin.sym} 1520 1500 0 1 {name=l136 lab=vssa}
 T {cascode} 1560 1430 0 0 0.2 0.2 {}
@@ -350,7 +350,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1770 0 1 {name=l153 lab=nbta}
-C {lab_pin.sym} 1480 1800 0 0 {name=l154 lab=vrefn}
+C {lab_pin.sym} 1480 1800 0 0 {name=l154 lab=pcas_level}
 C {lab_pin.sym} 1520 1830 0 1 {name=l155 lab=bnc_o}
 C {lab_pin.sym} 1520 1800 0 1 {name=l156 lab=vdda}
 T {cm sense} 1560 1730 0 0 0.2 0.2 {}
@@ -368,7 +368,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 1770 0 1 {name=l161 lab=nbtb}
-C {lab_pin.sym} 2480 1800 0 0 {name=l162 lab=vrefn}
+C {lab_pin.sym} 2480 1800 0 0 {name=l162 lab=pcas_level}
 C {lab_pin.sym} 2520 1830 0 1 {name=l163 lab=bnc_o}
 C {lab_pin.sym} 2520 1800 0 1 {name=l164 lab=vdda}
 T {cm sense} 2560 1730 0 0 0.2 0.2 {}
@@ -458,7 +458,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 1 {name=l201 lab=bpo1}
-C {lab_pin.sym} 1480 2400 0 0 {name=l202 lab=vrefp}
+C {lab_pin.sym} 1480 2400 0 0 {name=l202 lab=ncas_level}
 C {lab_pin.sym} 1520 2430 0 1 {name=l203 lab=pbf1}
 C {lab_pin.sym} 1520 2400 0 1 {name=l204 lab=vssa}
 T {fast cascode node} 1560 2330 0 0 0.2 0.2 {}
@@ -467,7 +467,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2370 0 1 {name=l205 lab=bpo2}
-C {lab_pin.sym} 1980 2400 0 0 {name=l206 lab=vrefp}
+C {lab_pin.sym} 1980 2400 0 0 {name=l206 lab=ncas_level}
 C {lab_pin.sym} 2020 2430 0 1 {name=l207 lab=pbf2}
 C {lab_pin.sym} 2020 2400 0 1 {name=l208 lab=vssa}
 T {fast cascode node} 2060 2330 0 0 0.2 0.2 {}
@@ -476,7 +476,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 2370 0 1 {name=l209 lab=pbs1}
-C {lab_pin.sym} 2480 2400 0 0 {name=l210 lab=vrefn}
+C {lab_pin.sym} 2480 2400 0 0 {name=l210 lab=pcas_level}
 C {lab_pin.sym} 2520 2430 0 1 {name=l211 lab=bpo1}
 C {lab_pin.sym} 2520 2400 0 1 {name=l212 lab=vdda}
 T {cascode} 2560 2330 0 0 0.2 0.2 {}
@@ -485,7 +485,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=l213 lab=pbs2}
-C {lab_pin.sym} -20 2700 0 0 {name=l214 lab=vrefn}
+C {lab_pin.sym} -20 2700 0 0 {name=l214 lab=pcas_level}
 C {lab_pin.sym} 20 2730 0 1 {name=l215 lab=bpo2}
 C {lab_pin.sym} 20 2700 0 1 {name=l216 lab=vdda}
 T {cascode} 60 2630 0 0 0.2 0.2 {}
@@ -529,7 +529,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 1 {name=l233 lab=bpc_o}
-C {lab_pin.sym} -20 3000 0 0 {name=l234 lab=vrefp}
+C {lab_pin.sym} -20 3000 0 0 {name=l234 lab=ncas_level}
 C {lab_pin.sym} 20 3030 0 1 {name=l235 lab=pbta}
 C {lab_pin.sym} 20 3000 0 1 {name=l236 lab=vssa}
 T {cm sense, tracks the cascode vgs} 60 2930 0 0 0.2 0.2 {}
@@ -547,7 +547,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 2970 0 1 {name=l241 lab=bpc_o}
-C {lab_pin.sym} 980 3000 0 0 {name=l242 lab=vrefp}
+C {lab_pin.sym} 980 3000 0 0 {name=l242 lab=ncas_level}
 C {lab_pin.sym} 1020 3030 0 1 {name=l243 lab=pbtb}
 C {lab_pin.sym} 1020 3000 0 1 {name=l244 lab=vssa}
 T {cm sense, tracks the cascode vgs} 1060 2930 0 0 0.2 0.2 {}

@@ -1,5 +1,6 @@
 * 2.5-bit multiplying DAC, gain 4, four 100 fF units a side
-* sam/same sample the input, amp amplifies; cap k goes to +ref on d(2+k), to -ref on !d(3-k), else to vcm
+* sam/same sample the input, amp amplifies; cap k goes to +ref when d(2+k) and d(3-k) are both set,
+* to -ref when neither is, else to vcm
 
 .subckt mdac inp inn outp outn d0 d1 d2 d3 d4 d5 sam samb same sameb amp ampb
 + vrefp vrefn vcm vcmi ib rst vdda vssa
@@ -45,6 +46,10 @@ xcmfb outp outn cmc vcm vcmref amp ampb sam samb vdda vssa cmfb
 * cmc preset during reset, as in the sha
 xpreset cmc rst vcmref vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
+* outputs held at vcm during reset, so the sense caps start at vcm less vcmref
+xpresetp outp rst vcm vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpresetn outn rst vcm vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+
 * estimated wiring and bottom-plate parasitics
 cwfp bf_p vssa 8f
 cwfn bf_n vssa 8f
@@ -61,13 +66,14 @@ cwon outn vssa 10f
 .ends mdac
 
 * one dac unit pair: up = this unit goes positive, low = the threshold below is passed
-* up and !low select +ref and -ref, low without up selects vcm; a bubble falls to +ref, never both
+* both select +ref, neither -ref, one of them vcm, so a bubble still gives the count less three
 .subckt mdac_unit bp bn up low amp vrefp vrefn vcm vdda vssa
 xinvup up vssa vssa vdda vdda upb sky130_fd_sc_hd__inv_1
 xinvlow low vssa vssa vdda vdda lowb sky130_fd_sc_hd__inv_1
-xnpos amp up vssa vssa vdda vdda posb sky130_fd_sc_hd__nand2_1
+xxor up low vssa vssa vdda vdda odd sky130_fd_sc_hd__xor2_1
+xnpos amp up low vssa vssa vdda vdda posb sky130_fd_sc_hd__nand3_1
 xnneg amp lowb upb vssa vssa vdda vdda negb sky130_fd_sc_hd__nand3_1
-xnmid amp low upb vssa vssa vdda vdda midb sky130_fd_sc_hd__nand3_1
+xnmid amp odd vssa vssa vdda vdda midb sky130_fd_sc_hd__nand2_1
 xipos posb vssa vssa vdda vdda pos sky130_fd_sc_hd__inv_1
 xineg negb vssa vssa vdda vdda neg sky130_fd_sc_hd__inv_1
 xinmid midb vssa vssa vdda vdda mid sky130_fd_sc_hd__inv_1

@@ -32,6 +32,10 @@ xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdda vssa cmfb
 * device keeps the injection on release near 1 fC
 xpreset cmc rst vcmref vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
+* outputs held at vcm during reset, so the sense caps start at vcm less vcmref
+xpresetp outp rst vcm vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpresetn outn rst vcm vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+
 * estimated wiring and bottom-plate parasitics
 cwap ap vssa 20f
 cwan an vssa 20f
