@@ -84,9 +84,9 @@ Ripple bench after a reset
 Comparator kickback in the converter
    The whole converter reached only 25 dB at tt. Each comparator injects about 8.8 fC per input when its strobe fires, mostly common mode through Cgs as the tail collapses, and the shared nodes carry a few hundred femtofarads at that instant, because the next stage's top plates have just opened. The shared node's common mode fell by up to 257 mV while the taps on 1 pF moved about 10 mV, so the signal pair lost its overdrive and the decision followed the tap pair. Decisions moved by up to 160 mV in SUB1, 67 mV in SUB2 and 430 mV in the flash. Capacitance on the shared nodes alone cannot fix it, because MDAC1 has only about 0.27 pF to spare before its crossover row fails.
 
-   Every comparator gate, signal and tap side alike, now sits behind 20 kΩ of res_high_po with 100 fF of MIM to VSSA. Each gate keeps its own kick during the decision, the four gates move together, and the charge returns to the shared node over about 2 ns, mostly after the decision. The common-mode drop on the gates slows the decision at ss_cold from 1.48 to 1.61 ns. With this change alone the converter gave 48.0 dB at 10 MS/s and 46.4 dB at 20 MS/s at tt, and the comparator bench gave a mean m = 7 error of −11.2 mV with a sigma of 7.5 mV over 20 samples at tt. The remaining mean is the bench's 5 mV common-mode error seen through the nearly-off device of each pair.
+   Every comparator gate, signal and tap side alike, now sits behind 20 kΩ of res_high_po with 100 fF of MIM to VSSA. Each gate keeps its own kick during the decision, the four gates move together, and the charge returns to the shared node over about 2 ns, mostly after the decision. The common-mode drop on the gates slows the decision at ss_cold from 1.48 to 1.58 ns. A first run with 40 kΩ and no other change gave 48.0 dB at 10 MS/s and 46.4 dB at 20 MS/s at tt (adc bench, schematic). The comparator bench now gives a mean m = 7 error of −11.2 mV with a sigma of 7.3 to 7.4 mV over 20 samples at tt and at ss_cold. The remaining mean is the bench's 5 mV common-mode error seen through the nearly-off device of each pair.
 
-   The first filter had 40 kΩ. Its six gate branches on each MDAC1 output formed a slow pole-zero pair with the closed loop, and the settling bench read 0.14 % at tt against 0.01 % with 20 kΩ.
+   The first filter had 40 kΩ. Its six gate branches on each MDAC1 output formed a slow pole-zero pair with the closed loop, and the settling bench read 0.14 % at tt against 0.01 % with 20 kΩ. With 20 kΩ the converter gives 46.8 dB at 10 MS/s and 47.4 dB at 20 MS/s at tt, against 46.9 and 43.3 dB with 40 kΩ.
 
    A strobe-driven dummy on every input with 9 kΩ in series was tried first. It loaded each strobe four times as much, so the strobe rose 0.32 ns after ph2e, when the SHA output was already collapsing.
 
@@ -94,9 +94,12 @@ Loose transient tolerance
    ``set xtrtol=7`` restores trtol to 7 in the presence of the logic's XSPICE devices and halves the CPU time. On the converter with the gate filters at tt it gave 40.1 dB against 48.0 dB at the default setting, with decisions and codes changed, so the benches keep ngspice's default.
 
 Strobe against the phase edges
-   The strobe rose 0.04 ns after the native top-plate switch turned off and 0.38 ns before the driving stage's main phase fell, while a decision takes 1.0 ns at tt and up to 1.61 ns at ss_cold. A buffer now holds each strobe back until the top-plate switch is open, and each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay and a buffer, so it stays at least 2.2 ns after the strobe at every corner.
+   The strobe rose 0.04 ns after the native top-plate switch turned off and 0.38 ns before the driving stage's main phase fell, while a decision takes 1.0 ns at tt and up to 1.58 ns at ss_cold. A buffer now holds each strobe back until the top-plate switch is open, and each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay and a buffer, so it stays at least 2.2 ns after the strobe at every corner.
 
    The first version of that delay was a chain of nine delay cells. It met the rule but more than doubled the CPU time of the converter (377 s against 180 s for 15 periods at tt), because each cell adds its own transition to every phase edge. The RC delay costs 209 s on the same record.
+
+Settling bench after the strobe change
+   Once the main phase fell 3 ns after the strobe, the residue 1 ns before ph1 fell already carried SUB2's kick, and the settling bench read 1.76 % at tt (with the 40 kΩ gate filters) for a residue that had settled to 0.14 %. The final value is now taken 1 ns before ph1e falls, which is where MDAC2 samples it.
 
 Common mode after reset
    Reset preset only ``cmc``, so the OTA outputs started 0.09 to 0.22 V from VCM and the switched-capacitor CMFB removed the error by a third each period. The first recorded samples then carried a common-mode error of 30 to 54 mV, which moves the outer flash thresholds by about twice as much. Reset now also ties each OTA's outputs to VCM through a minimum native device.

@@ -92,7 +92,7 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R11
      - At every strobe the shared node's common mode falls by 175 to 257 mV within 1.5 ns while the taps move about 10 mV, so the signal pair loses its overdrive and the decision follows the tap pair. Flash thresholds near m = ±1 sit 0.26 to 0.30 V off.
      - blocks
-     - Every comparator gate, signal and tap side alike, sits behind 40 kΩ of res_high_po with 100 fF of MIM to VSSA. Each unit's kick stays on its own gates, equal on both pairs, and reaches the shared node and its neighbours spread over 4 ns, after the decision.
+     - Every comparator gate, signal and tap side alike, sits behind 20 kΩ of res_high_po with 100 fF of MIM to VSSA. Each unit's kick stays on its own gates, equal on both pairs, and reaches the shared node and its neighbours spread over 2 ns, mostly after the decision.
      - ``adc`` at tt and the ``sndr`` rows at every corner. The ``kick`` bench (R12) comes with the corners release.
    * - R12
      - The comparator bench drives its units through 1.5 kΩ and 500 fF with two or three units a node and strobes from a pulse source, so it shows about 48 mV of kick where the converter shows about 290 mV.
@@ -107,12 +107,12 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R14
      - The strobe rose 0.15 ns after the early phase and 0.38 ns before the main phase fell, while a decision takes 1.4 ns, so the comparators integrated across the opening of the driving stage's feedback. The native top-plate switch turned off only about 64 ps before the tail conducted.
      - blocks
-     - A buffer in each strobe path holds the strobe back until the top-plate switch is open. Each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay, at least 2.2 ns after the strobe at every corner, which covers the slowest decision (1.61 ns at ss_cold in the comparator bench) plus 0.5 ns.
+     - A buffer in each strobe path holds the strobe back until the top-plate switch is open. Each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay, at least 2.2 ns after the strobe at every corner, which covers the slowest decision (1.58 ns at ss_cold in the comparator bench) plus 0.5 ns.
      - ``clkgen`` prints ``strobe_after_early_ns`` and ``main_after_strobe_ns`` at every corner (results in the README).
    * - R15
      - ngspice lowers trtol to 1 for the logic's XSPICE devices, which doubles the CPU time of a converter run. The ripple bench runs 140 periods in one process.
      - blocks the CI aim
-     - ``set xtrtol=7`` was tried on the converter at tt and changed its result from 48.0 to 40.1 dB, so it is not used. The ripple bench is still one process.
+     - ``set xtrtol=7`` was tried on the converter at tt and changed its result from 48.0 to 40.1 dB (40 kΩ gate filters, same circuit at both settings), so it is not used. The ripple bench is still one process.
      - ``cpu_s`` of ``adc`` and ``ripple``. CPU budget and CI time stay on the pending list under ``cpu-budget``.
    * - R16
      - The DAC sent a unit with ``up`` set and ``low`` clear to +ref, so the bubble 1,1,0,1,0,0 put three units high with three ones counted and moved the code by 32 LSB.
@@ -127,5 +127,5 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R18
      - The m = 7 unit at ss_cold had a systematic +18 mV and a sigma of 7.6 mV, so about 0.6 % of outer units land beyond 37.5 mV.
      - margin toward ``dnl``
-     - The kick part of the systematic error is gone with the R11 fix. At tt the m = 7 mean is now −11.2 mV over 20 samples, which is the 5 mV common-mode error of the bench seen through the nearly-off device of each pair (about twice the error). The sigma is 7.5 mV and still over the plan's 5 mV.
+     - The kick part of the systematic error is gone with the R11 fix. At tt and at ss_cold the m = 7 mean is now −11.2 mV over 20 samples, which is the bench's 5 mV common-mode error seen through the nearly-off device of each pair (about twice the error). The sigma is 7.3 to 7.4 mV, still over the plan's 5 mV.
      - ``comparator_offset`` at tt and ss_cold. Sizing for sigma comes with the corners release.
