@@ -66,7 +66,9 @@ rperiod period_node 0 1meg
 set num_threads=1
 let period = @vperiod[dc]
 let stop = 8.6 * period
-let step = period / 50
+* a 2 ns step rings with the trapezoidal rule and reads the tail short
+* (0.11 % against 0.155 % at 0.2 ns, ss_hot)
+let step = period / 500
 tran $&step $&stop
 rusage trantime
 let residue = v(res1p) - v(res1n)

@@ -57,7 +57,9 @@ rperiod period_node 0 1meg
 set num_threads=1
 let period = @vperiod[dc]
 let stop = 1u + 10 * period
-let step = period / 50
+* a 2 ns step rings with the trapezoidal rule: startup read 0.53 % at ss_hot,
+* against 0.005 % at 0.2 ns
+let step = period / 500
 tran $&step $&stop
 rusage trantime
 let held = v(shap) - v(shan)

@@ -75,6 +75,17 @@ The corrected code is 32·D1 + 8·D2 + D3, where D1 and D2 count the fired compa
 
 CLK low is ph1 and CLK high is ph2, with about 1 ns of non-overlap. The rising edge of CLK ends ph1, and the input is sampled when the early phase ph1e falls. SUB1 and the flash fire as ph2 ends (CLK falling) and SUB2 as ph1 ends (CLK rising). The logic registers D1 and D3 on CLK rise and D2 on CLK fall, each half a period after it settles, and DOUT changes on the third rising edge after sampling.
 
+Each strobe rises once the top-plate switch of the stage that samples the same node is open, and the driving stage keeps its feedback closed until every comparator on that node has decided. The main phases rise with their early phases and fall after an RC delay of 26 kΩ and 100 fF. The slowest decision is 1.58 ns (comparator bench at ss_cold), so the main phase must fall at least 2.08 ns after the strobe. The `clkgen` bench prints both margins (schematic, `signoff sim signoff/yanpipe.toml clkgen`):
+
+| corner | non-overlap (ns) | strobe after top-plate switch off (ns) | main phase fall after strobe (ns) |
+|---|---|---|---|
+| tt | 1.07 | 0.14 | 3.03 |
+| ss_hot | 1.61 | 0.22 | 4.23 |
+| ss_cold | 1.73 | 0.24 | 5.09 |
+| ff_cold | 0.76 | 0.11 | 2.20 |
+
+The switch is taken as off when ph1e or ph2e falls through VCMI (a native threshold of zero, which is late), and the strobe as on when it rises through 0.4 V.
+
 ## Switches
 
 Every switch is a transmission gate of a native nfet_03v3_nvt (12/0.5 µm) and a pfet_01v8_lvt (12/0.35 µm), because standard-Vt devices with body effect are both off at mid-rail at ss_cold and 1.62 V. The `tgate` bench sweeps the switched node over 0.45 to 1.15 V through 50 Ω (schematic, `signoff sim signoff/yanpipe.toml tgate`):
