@@ -57,6 +57,9 @@ CMFB common-mode error of up to 217 mV
 CMFB start-up from the rail
    The common-mode control node has no DC path and carries about 1 pF of gate, so after the operating point the switched-capacitor CMFB took about 3.5 µs to pull the outputs from the rail, and the first whole-converter run showed a common-mode error of 940 mV. Reset now presets each OTA's cmc to its replica level through a minimum native device, so the operating point starts at the settled state.
 
+Output common mode under supply ripple
+   With 50 mVpp on VDDA the converter loses 3.2 dB at tt and 6.7 dB at ss_cold (ripple bench). Each VDDA step moves the output common mode of every OTA by about 40 mV, which then decays by 0.68 a period, so the outer comparators see a threshold shift of up to about 80 mV. The PMOS fold sources are driven by ``cmc``, whose level must follow VDDA, while the switched-capacitor CMFB's sense caps hold the difference between ``cmc`` and the outputs and its refresh restores only a third of it each period. No fix is in yet. Tying ``cmc`` to VDDA with capacitance, or driving the NMOS sinks instead, are the candidates, and either must be shown against the CMFB loop margin.
+
 Converter and benches
 ---------------------
 
@@ -103,3 +106,6 @@ Settling bench after the strobe change
 
 Common mode after reset
    Reset preset only ``cmc``, so the OTA outputs started 0.09 to 0.22 V from VCM and the switched-capacitor CMFB removed the error by a third each period. The first recorded samples then carried a common-mode error of 30 to 54 mV, which moves the outer flash thresholds by about twice as much. Reset now also ties each OTA's outputs to VCM through a minimum native device.
+
+Step size of the short benches
+   The startup bench read 0.53 % at ss_hot with a 2 ns step and 0.005 % at 0.2 ns, because the trapezoidal rule rang at every step on the held output. The settling and startup benches now run at a 0.2 ns step, which reads settling 0.155 % at ss_hot against 0.11 % at 2 ns.

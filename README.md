@@ -13,15 +13,15 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), from `signoff run signoff/yanpipe.toml` with the locked corners. The worst corner is named, and only the comparator row draws mismatch.
+Every figure comes from the schematic (no block is drawn yet), from one clean-clone run of `.ci/run` on commit ef6dc86 (`signoff run signoff/yanpipe.toml` with the locked corners). The worst corner is named, and only the comparator row draws mismatch.
 
 | row | limit | result | worst at | bench | status |
 |---|---|---|---|---|---|
-| SNDR, typical | ≥ 44 dB | 25.0 dB | tt | adc | not met |
-| SNDR, every corner | ≥ 44 dB | 18.9 dB (31.8 at ss_hot) | ff_cold | adc | not met |
-| SNDR loss with supply ripple | ≤ 1.5 dB | 1.91 dB (25.0 dB clean, 23.1 dB with ripple); 1.21 dB at ss_hot, −1.24 dB at ss_cold | tt | ripple | not met |
+| SNDR, typical | ≥ 44 dB | 46.8 dB | tt | adc | met |
+| SNDR, every corner | ≥ 44 dB | 45.1 dB (46.8 tt, 49.1 ss_hot, 48.9 ss_cold) | ff_cold | adc | met |
+| SNDR loss with supply ripple | ≤ 1.5 dB | 6.68 dB (49.0 dB clean, 42.3 dB with ripple); 5.42 dB at ss_hot, 3.16 dB at tt | ss_cold | ripple | not met |
 | OTA DC gain over ±0.6 V | ≥ 66 dB | 77.5 dB | ss_hot | ota_gain | met |
-| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.033 % | ss_hot | settling | met |
+| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.155 % | ss_hot | settling | met |
 | phase margin, MDAC1 loop | ≥ 60° | 84.9° | tt | loop | met |
 | phase margin, CMFB loops | ≥ 50° | 83.0° | ss_cold | loop | met |
 | phase margin, SHA loop | ≥ 60° | 78.8° | ff_cold | loop | met |
@@ -29,17 +29,20 @@ Every figure comes from the schematic (no block is drawn yet), from `signoff run
 | phase margin, booster loops | ≥ 60° | 78.3° | ff_cold | loop | met |
 | phase margin, booster CMFB loops | ≥ 50° | 62.6° | ff_cold | loop | met |
 | MDAC1 loop crossover | ≥ 32 MHz (48 at tt) | 51.1 MHz (64.4 at tt) | ss_hot | loop | met |
-| SHA gain error after power-up | ≤ 0.5 % | 0.089 % | ff_cold | startup | met |
-| comparator trip error, 20 mismatch samples | ±37.5 mV | 34.4 mV | tt, sample 18 | comparator | met |
+| SHA gain error after power-up | ≤ 0.5 % | 0.065 % | ff_cold | startup | met |
+| comparator trip error, 20 mismatch samples | ±37.5 mV | −35.4 mV | ss_cold, sample 18 | comparator | met |
+| DAC level against the decision count, 64 patterns | 0 errors | 0 | every corner | dac | met |
 | power at 10 MS/s | ≤ 18 mW | | | typical | not built |
 | model against transistors | ≤ 1.5 dB | | | typical | not built |
 | DNL, INL, missing codes | ±0.5 LSB, ±1 LSB, 0 | | | model | not built |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | not built |
-| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 24.3 dB | tt | adc | not met |
+| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.4 dB | tt | adc | met |
 
-SNDR is held down by kickback. When a strobe fires, each comparator injects about 8.8 fC into the node it shares with its neighbours, and the shared nodes carry only a few hundred femtofarads while their stage is in its phase change. In the typical run this moves decisions by up to 160 mV in SUB1 (the redundancy covers 75 mV) and by up to 430 mV in the flash, which covers nothing. The bus itself is exact: the post checks every word against the correction of the recorded decisions. `signoff/pending` lists every row above that is not met or not built.
+Each comparator's four gates sit behind 20 kΩ of res_high_po with 100 fF of MIM, so a comparator keeps its own kick on its gates during the decision and its neighbours on the same node do not see it. The clock generator holds each strobe until the next stage's top plates are open and keeps the driving stage's feedback closed until the slowest comparator has decided. What remains of the SNDR loss at tt is flash decisions up to 28 mV off and residue errors of a few millivolts that alternate from sample to sample. The bus itself is exact: the post checks every word against the correction of the recorded decisions.
 
-One whole-converter transient at tt costs about 930 CPU-seconds (adc bench, one thread), against a budget of 8 CPU-minutes, and a whole CI run took 46 minutes on 8 cores. The cost sits in the clock edges: 27 comparators regenerate and the clock generator's drivers switch at every edge, and in a scratch run with pulse sources in place of the clock generator the same record took 392 s. The ripple bench runs 140 periods in one transient and costs about twice as much.
+Supply ripple is not met. Each 50 mV step of VDDA moves every OTA's output common mode by about 40 mV, because the switched-capacitor CMFB holds the old difference between `cmc` and the outputs while the PMOS fold sources need `cmc` to follow VDDA, and the error decays only by 0.68 a period. The outer comparators move by about twice the common-mode error. The steady output common mode also misses its 5 mV budget (15.9 mV at tt, 24.9 mV at ff_cold). `signoff/pending` lists every row above that is not met or not built.
+
+One whole-converter transient at tt costs about 1200 CPU-seconds (adc bench, one thread, with the other corners running beside it), against a budget of 8 CPU-minutes, and a whole CI run took 53 minutes on 8 cores, 52 of them waiting for the ripple bench at ss_cold. The cost sits in the clock edges, where 27 comparators regenerate and the clock generator's drivers switch. `set xtrtol=7` halves it but changes the decisions (40.1 against 48.0 dB on the same circuit), so the benches keep ngspice's default. The ripple bench runs 140 periods in one transient and costs about twice as much, and it sets CI's wall time.
 
 ## Use
 
