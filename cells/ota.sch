@@ -90,24 +90,24 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=vcmref}
+C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=pfold}
 C {lab_pin.sym} 1520 330 0 1 {name=l39 lab=xcm}
 C {lab_pin.sym} 1520 300 0 1 {name=l40 lab=vdda}
-T {source replica, 1/10} 1560 230 0 0 0.2 0.2 {}
+T {fold source diode, 1/10} 1560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MR2 L=0.35 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l41 lab=xcm}
 C {lab_pin.sym} 1980 300 0 0 {name=l42 lab=pcas_level}
-C {lab_pin.sym} 2020 330 0 1 {name=l43 lab=vcmref}
+C {lab_pin.sym} 2020 330 0 1 {name=l43 lab=pfold}
 C {lab_pin.sym} 2020 300 0 1 {name=l44 lab=vdda}
 T {cascode replica} 2060 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 300 0 0 {name=MR3 L=0.3 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2520 270 0 1 {name=l45 lab=vcmref}
+C {lab_pin.sym} 2520 270 0 1 {name=l45 lab=pfold}
 C {lab_pin.sym} 2480 300 0 0 {name=l46 lab=ncas_level}
 C {lab_pin.sym} 2520 330 0 1 {name=l47 lab=zcm}
 C {lab_pin.sym} 2520 300 0 1 {name=l48 lab=vssa}
@@ -162,16 +162,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 1 {name=l69 lab=vdda}
-C {lab_pin.sym} 2480 600 0 0 {name=l70 lab=cmc}
+C {lab_pin.sym} 2480 600 0 0 {name=l70 lab=pfold}
 C {lab_pin.sym} 2520 630 0 1 {name=l71 lab=fold1}
 C {lab_pin.sym} 2520 600 0 1 {name=l72 lab=vdda}
-T {vdsat under 0.15 v} 2560 530 0 0 0.2 0.2 {}
+T {fixed bias, so vdda ripple leaves the current alone} 2560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M5 L=0.5 W=220 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l73 lab=vdda}
-C {lab_pin.sym} -20 900 0 0 {name=l74 lab=cmc}
+C {lab_pin.sym} -20 900 0 0 {name=l74 lab=pfold}
 C {lab_pin.sym} 20 930 0 1 {name=l75 lab=fold2}
 C {lab_pin.sym} 20 900 0 1 {name=l76 lab=vdda}
 T {vdsat under 0.15 v} 60 830 0 0 0.2 0.2 {}
@@ -216,19 +216,19 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 1 {name=l93 lab=src1}
-C {lab_pin.sym} 2480 900 0 0 {name=l94 lab=vbn}
+C {lab_pin.sym} 2480 900 0 0 {name=l94 lab=cmc}
 C {lab_pin.sym} 2520 930 0 1 {name=l95 lab=vssa}
 C {lab_pin.sym} 2520 900 0 1 {name=l96 lab=vssa}
-T {vdsat under 0.15 v} 2560 830 0 0 0.2 0.2 {}
+T {cmfb control, referred to vssa} 2560 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M11 L=1 W=62 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l97 lab=src2}
-C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=vbn}
+C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=cmc}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=vssa}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=vssa}
-T {vdsat under 0.15 v} 60 1130 0 0 0.2 0.2 {}
+T {cmfb control, referred to vssa} 60 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -587,6 +587,33 @@ C {lab_pin.sym} -20 3300 0 0 {name=l258 lab=bpc_o}
 C {lab_pin.sym} 20 3330 0 1 {name=l259 lab=bpc_o}
 C {lab_pin.sym} 20 3300 0 1 {name=l260 lab=vdda}
 T {control diode} 60 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 3300 0 0 {name=MV1 L=1 W=15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 3270 0 1 {name=l261 lab=vdda}
+C {lab_pin.sym} 480 3300 0 0 {name=l262 lab=ibias}
+C {lab_pin.sym} 520 3330 0 1 {name=l263 lab=vcmref}
+C {lab_pin.sym} 520 3300 0 1 {name=l264 lab=vdda}
+T {10 ua} 560 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3300 0 0 {name=MV2 L=0.3 W=1.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 3270 0 1 {name=l265 lab=vcmref}
+C {lab_pin.sym} 980 3300 0 0 {name=l266 lab=ncas_level}
+C {lab_pin.sym} 1020 3330 0 1 {name=l267 lab=zv}
+C {lab_pin.sym} 1020 3300 0 1 {name=l268 lab=vssa}
+T {sink cascode replica, 1/12.4} 1060 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3300 0 0 {name=MV3 L=1 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3270 0 1 {name=l269 lab=zv}
+C {lab_pin.sym} 1480 3300 0 0 {name=l270 lab=vcmref}
+C {lab_pin.sym} 1520 3330 0 1 {name=l271 lab=vssa}
+C {lab_pin.sym} 1520 3300 0 1 {name=l272 lab=vssa}
+T {sink replica, 1/12.4} 1560 3230 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -620 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -600 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -580 0 0 {name=p3 lab=outp}
