@@ -21,7 +21,7 @@ build/logic/rsd_logic.vvp: rtl/rsd_logic.sv
 clean:
 	rm -rf build
 
-.PHONY: sim test unit
+.PHONY: sim test unit crossings
 sim: netlists logic
 	signoff sim signoff/yanpipe.toml adc --corner tt
 
@@ -30,3 +30,10 @@ unit:
 
 test: netlists logic
 	tclsh tests/run.tcl
+
+# each block's short bench at the crossing corners; outside CI, results go to doc/crossings.rst
+CROSSINGS := ss_cold_rcnom,ff_hot_lowv,ss_rclow,ff_rchigh
+crossings: netlists logic
+	signoff sim crossings/crossings.toml tgate clkgen comparator dac ota_gain loop settling startup \
+		--corner $(CROSSINGS) -j 4 --out build/crossings >build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status

@@ -1,6 +1,7 @@
 adc: whole converter on transistors, 64-point coherent record on bin 29
 .param ripple_vpp = 0
 .param ripple_start = 0
+.param noise_uv = 0
 .include $ROOT/benches/adc_frame.spice
 
 .control

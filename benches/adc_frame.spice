@@ -1,4 +1,4 @@
-* converter under test with its bench sources; a deck sets ripple_vpp and ripple_start and includes this
+* converter under test with its bench sources; a deck sets ripple_vpp, ripple_start and noise_uv and includes this
 
 * klu cuts the transient's CPU time by about a third here
 .options klu
@@ -41,9 +41,13 @@ cibias ibias 0 1p
 
 * full-scale sine through 50 ohm a side; the clock rises at period/2 + n period
 vinp vinp_source 0 sin(0.8 {amplitude} {fin} 0 0 0)
-rinp vinp_source vinp 50
+rinp vinp_noisy vinp 50
 vinn vinn_source 0 sin(0.8 {-amplitude} {fin} 0 0 0)
-rinn vinn_source vinn 50
+rinn vinn_noisy vinn 50
+
+* input-referred noise of the sampling stages as seeded gaussian steps, one a period at the start of track
+vnoisep vinp_noisy vinp_source dc 0 trrandom(2 {period} 0 {noise_uv * 1e-6 / sqrt(2)} 0)
+vnoisen vinn_noisy vinn_source dc 0 trrandom(2 {period} 0 {noise_uv * 1e-6 / sqrt(2)} 0)
 vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.5n} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pulse(0 {vddd} {1.5 * period} 1n 1n 1 2)

@@ -12,14 +12,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CS2 W=4.82 L=4.82 MF=1 model=c
 C {lab_pin.sym} 500 -30 0 1 {name=l3 lab=outn}
 C {lab_pin.sym} 500 30 0 1 {name=l4 lab=cmc}
 T {sense, 50 ff} 560 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CR1 W=3.35 L=3.35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CR1 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l5 lab=rp}
 C {lab_pin.sym} 1000 30 0 1 {name=l6 lab=rc1}
-T {refresh, 25 ff} 1060 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CR2 W=3.35 L=3.35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {refresh, 100 ff: a third of the error left each period} 1060 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CR2 W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l7 lab=rn}
 C {lab_pin.sym} 1500 30 0 1 {name=l8 lab=rc2}
-T {refresh, 25 ff} 1560 -70 0 0 0.2 0.2 {}
+T {refresh, 100 ff: a third of the error left each period} 1560 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 0 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -58,7 +58,12 @@ CMFB start-up from the rail
    The common-mode control node has no DC path and carries about 1 pF of gate, so after the operating point the switched-capacitor CMFB took about 3.5 µs to pull the outputs from the rail, and the first whole-converter run showed a common-mode error of 940 mV. Reset now presets each OTA's cmc to its replica level through a minimum native device, so the operating point starts at the settled state.
 
 Output common mode under supply ripple
-   With 50 mVpp on VDDA the converter loses 3.2 dB at tt and 6.7 dB at ss_cold (ripple bench). Each VDDA step moves the output common mode of every OTA by about 40 mV, which then decays by 0.68 a period, so the outer comparators see a threshold shift of up to about 80 mV. The PMOS fold sources are driven by ``cmc``, whose level must follow VDDA, while the switched-capacitor CMFB's sense caps hold the difference between ``cmc`` and the outputs and its refresh restores only a third of it each period. No fix is in yet. Tying ``cmc`` to VDDA with capacitance, or driving the NMOS sinks instead, are the candidates, and either must be shown against the CMFB loop margin.
+   With 50 mVpp on VDDA the converter lost 3.2 dB at tt and 6.7 dB at ss_cold (ripple bench). Each VDDA step moved the output common mode of every OTA by about 40 mV, which then decayed by 0.68 a period, so the outer comparators saw a threshold shift of up to about 80 mV. The PMOS fold sources were driven by ``cmc``, whose level must follow VDDA, while the switched-capacitor CMFB's sense caps hold the difference between ``cmc`` and the outputs. Capacitance from ``cmc`` to VDDA cannot help, because the loop must still restore the same gate-source voltage and the sense caps then move the outputs by the full step.
+
+   The CMFB now drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, and the fold sources take a fixed bias from their own cascoded diode replica, which follows VDDA. A new cascoded replica of the sink gives ``vcmref``. With the same ripple the output common mode moves by about 5 mV at ss_cold, and the rippled record gives 47.6 dB there against 42.3 dB before (ripple bench, one process of 140 periods, schematic).
+
+Start-up common mode with the sink control
+   In that same run the clean record fell to 40.4 dB at ss_cold, because its first samples carried a common-mode error of −87 mV. Reset holds ``cmc`` at ``vcmref``, and the sink needs a gate voltage 7 mV (tt) to 14 mV (ss_cold) below it. Released, ``cmc`` can only move through the sense caps, which share it with about 0.7 pF of sink gate, so the outputs move by about eight times that error and the refresh removed only a third of it each period. The refresh caps are now 100 fF instead of 25 fF, so two thirds of the error go each period. The settling bench at ss_cold then reads −3.1 mV eight periods after reset, and the CMFB loop margin falls from 86.7 to 70.0 degrees there (loop bench, schematic).
 
 Converter and benches
 ---------------------
@@ -94,7 +99,7 @@ Comparator kickback in the converter
    A strobe-driven dummy on every input with 9 kΩ in series was tried first. It loaded each strobe four times as much, so the strobe rose 0.32 ns after ph2e, when the SHA output was already collapsing.
 
 Loose transient tolerance
-   ``set xtrtol=7`` restores trtol to 7 in the presence of the logic's XSPICE devices and halves the CPU time. On the converter with the gate filters at tt it gave 40.1 dB against 48.0 dB at the default setting, with decisions and codes changed, so the benches keep ngspice's default.
+   ``set xtrtol=7`` restores trtol to 7 in the presence of the logic's XSPICE devices and halves the CPU time. On the converter with the gate filters at tt it gave 40.1 dB against 48.0 dB at the default setting, with decisions and codes changed. With the sink-controlled CMFB the same setting gave 41.3 dB against 48.8 dB and 602 CPU-s against 1488 s, with codes up to 3 LSB off in 12 of 64 samples, from residues integrated too coarsely. ``xtrtol=3`` gave 46.4 dB (951 s, 7 codes off by up to 2 LSB) and ``xtrtol=2`` 48.4 dB (1118 s, one code off by 1 LSB), which misses the 0.3 dB allowed against the default. The benches keep ngspice's default.
 
 Strobe against the phase edges
    The strobe rose 0.04 ns after the native top-plate switch turned off and 0.38 ns before the driving stage's main phase fell, while a decision takes 1.0 ns at tt and up to 1.58 ns at ss_cold. A buffer now holds each strobe back until the top-plate switch is open, and each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay and a buffer, so it stays at least 2.2 ns after the strobe at every corner.

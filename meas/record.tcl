@@ -141,12 +141,16 @@ proc record::checked_codes {setup table} {
     return $corrected
 }
 
-# largest distance of a stage's output common mode from vcm, in volts, where each stage has settled
-proc record::common_mode_error {setup table} {
+# largest distance of a stage's output common mode from vcm, in volts, where each stage has settled,
+# over samples from to last (default the whole record)
+proc record::common_mode_error {setup table {from 0} {last end}} {
     set period [dict get $setup period]
     set first [dict get $setup first_sample]
+    if {$last eq "end"} {
+        set last [expr {[dict get $setup samples] - 1}]
+    }
     set worst 0.0
-    for {set n 0} {$n < [dict get $setup samples]} {incr n} {
+    for {set n $from} {$n <= $last} {incr n} {
         foreach {stage delay} {sha 0.45 res1 0.95 res2 1.45} {
             set t [expr {$first + ($n + $delay) * $period}]
             set row [row_at $table $t $period]

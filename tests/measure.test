@@ -169,42 +169,40 @@ test record-setup-missing {a setup file without the period fails} -body {
     record::read_setup [file join $here cases setup_without_period.txt]
 } -returnCodes error -match glob -result {*no 'period' line}
 
-# post
+# converter benches
 
-proc run_post {script folder} {
-    set ::env(SIGNOFF_DIR) $folder
-    set code [catch {exec [info nameofexecutable] [file join $::here .. meas $script] 2>@1} output]
-    list $code $output
+set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+source [file join $here .. meas converter.tcl]
+
+proc run_folder {args} {
+    set folder [file join [scratch] run]
+    file mkdir $folder
+    synthetic::write_record $folder {*}$args
+    return $folder
 }
 
-test post-prints-sndr {the post prints SNDR, common mode and CPU time of a clean record} -body {
-    set folder [scratch]
-    synthetic::write_record $folder [synthetic::sine 64 29 0.59] common_mode 0.8035
+test report-adc {the adc report gives SNDR, both common modes, noise and CPU time of a clean record} -body {
+    set folder [run_folder [synthetic::sine 64 29 0.59] common_mode 0.8035]
     synthetic::write_log $folder 212.5
-    lassign [run_post adc_post.tcl $folder] code output
-    list $code [regexp {sndr_db = (4[5-9]|5[0-9])\.} $output] [regexp {ocm_error_mv = 3.50\M} $output] \
-        [regexp {cpu_s = 212.5\M} $output]
-} -result {0 1 1 1}
+    set report [join [converter::adc_report [converter::record $folder] 180.0] \n]
+    list [regexp {sndr_db = (4[5-9]|5[0-9])\.} $report] [regexp {ocm_steady_mv = 3.50\M} $report] \
+        [regexp {ocm_startup_mv = 3.50\M} $report] [regexp {noise_uv = 180.0\M} $report] \
+        [regexp {cpu_s = 212.5\M} $report]
+} -result {1 1 1 1 1}
 
-test post-bus-mismatch {a bus that disagrees with the corrected codes fails the run} -body {
-    set folder [scratch]
-    synthetic::write_record $folder [synthetic::sine 64 29 0.59] bus_offset 1
+test report-bus-mismatch {a bus that disagrees with the corrected codes fails the run} -body {
+    set folder [run_folder [synthetic::sine 64 29 0.59] bus_offset 1]
     synthetic::write_log $folder 212.5
-    lassign [run_post adc_post.tcl $folder] code output
-    list $code [string match "*64 of 64 bus words differ*" $output]
-} -result {1 1}
+    converter::record $folder
+} -returnCodes error -match glob -result {*64 of 64 bus words differ*}
 
-test post-missing-record {a run that left no record fails} -body {
-    lassign [run_post adc_post.tcl [scratch]] code output
-    list $code [string match "*adc_setup.txt*" $output]
-} -result {1 1}
+test report-missing-record {a run that left no record fails} -body {
+    converter::record [scratch]
+} -returnCodes error -match glob -result {*adc_setup.txt*}
 
-test post-missing-log {a run without its transient time fails} -body {
-    set folder [scratch]
-    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
-    lassign [run_post adc_post.tcl $folder] code output
-    list $code [string match "*run.log*" $output]
-} -result {1 1}
+test report-missing-log {a run without its transient time fails} -body {
+    converter::record [run_folder [synthetic::sine 64 29 0.59]]
+} -returnCodes error -match glob -result {*deck.log*}
 
 test record-common-mode-worst {the worst common-mode error is found above and below vcm} -body {
     set results {}
@@ -218,29 +216,28 @@ test record-common-mode-worst {the worst common-mode error is found above and be
     set results
 } -result {0.0042 0.0042}
 
-test ripple-loss {the ripple post subtracts the rippled SNDR from the clean one} -body {
-    set folder [scratch]
-    set clean [synthetic::sine 64 29 0.59]
-    set rippled [lmap x $clean y [synthetic::sine 64 9 0.01] {expr {$x + $y}}]
-    synthetic::write_record $folder [concat $clean [lrepeat 6 0.0] $rippled] name ripple_record.txt
-    synthetic::write_setup [file join $folder clean_setup.txt] 1e-7 2.5e-8 64
-    synthetic::write_setup [file join $folder ripple_setup.txt] 1e-7 [expr {2.5e-8 + 70 * 1e-7}] 64
-    synthetic::write_log $folder 1800.0
-    lassign [run_post ripple_post.tcl $folder] code output
-    regexp {sndr_clean_db = ([0-9.]+)} $output -> clean_db
-    regexp {sndr_ripple_db = ([0-9.]+)} $output -> ripple_db
-    regexp {sndr_loss_db = (-?[0-9.]+)} $output -> loss
-    list $code [expr {$clean_db > 45.0}] [expr {$ripple_db < $clean_db - 3.0}] \
-        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {cpu_s = 1800.0\M} $output]
-} -result {0 1 1 1 1}
+test ripple-loss {the ripple report subtracts the rippled SNDR from the clean one} -body {
+    set clean_samples [synthetic::sine 64 29 0.59]
+    set rippled [lmap x $clean_samples y [synthetic::sine 64 9 0.01] {expr {$x + $y}}]
+    set clean [run_folder $clean_samples]
+    set ripple [run_folder $rippled]
+    synthetic::write_log $clean 1700.0
+    synthetic::write_log $ripple 1800.0
+    set report [join [converter::ripple_report [converter::record $clean] [converter::record $ripple] 180.0] \n]
+    regexp {sndr_clean_db = ([0-9.]+)} $report -> clean_db
+    regexp {sndr_ripple_db = ([0-9.]+)} $report -> ripple_db
+    regexp {sndr_loss_db = (-?[0-9.]+)} $report -> loss
+    list [expr {$clean_db > 45.0}] [expr {$ripple_db < $clean_db - 3.0}] \
+        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {cpu_s = 1800.0\M} $report]
+} -result {1 1 1 1}
 
-test ripple-missing-setup {a ripple run without the second setup fails} -body {
-    set folder [scratch]
-    synthetic::write_record $folder [synthetic::sine 134 29 0.59] name ripple_record.txt
-    synthetic::write_setup [file join $folder clean_setup.txt] 1e-7 2.5e-8 64
-    synthetic::write_log $folder 1800.0
-    lassign [run_post ripple_post.tcl $folder] code output
-    list $code [string match "*ripple_setup.txt*" $output]
-} -result {1 1}
+test deck-parameter-missing {a template without the parameter to set fails} -setup {
+    set ::env(SIGNOFF_DIR) [scratch]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) [file join $::env(SIGNOFF_DIR) cells.spice]
+    converter::spit $::env(SIGNOFF_NETLIST) ""
+} -body {
+    converter::write_deck adc benches/adc.sp {ripple_depth 0.05}
+} -returnCodes error -match glob -result {*no '.param ripple_depth' line}
 
 cleanupTests

@@ -95,7 +95,7 @@ proc synthetic::write_setup {path period first count {vdda 1.8} {vddd 1.8}} {
 }
 
 proc synthetic::write_log {folder args} {
-    set handle [open [file join $folder run.log] w]
+    set handle [open [file join $folder deck.log] w]
     puts $handle "Circuit: adc"
     foreach seconds $args {
         puts $handle "Total analysis time (seconds) = [expr {$seconds + 0.5}]"

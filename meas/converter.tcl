@@ -1,0 +1,150 @@
+source [file join [file dirname [info script]] record.tcl]
+
+namespace eval converter {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kit_cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+}
+
+proc converter::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc converter::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# a project file with its own .include $ROOT/... lines written in place
+proc converter::expand {path} {
+    variable root
+    set lines {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> relative]} {
+            lappend lines "* from $relative" [expand [file join $root $relative]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# standard cells that the deck instantiates and the netlist does not define
+proc converter::standard_cells {text netlist} {
+    variable kit_cells
+    set wanted [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $text]]
+    set defined [regexp -all -inline -line {^\.subckt\s+(\S+)} [slurp $netlist]]
+    set defined [lmap {line name} $defined {set name}]
+    set cells {}
+    foreach name $wanted {
+        if {$name in $defined} continue
+        set start [string first "\n.subckt $name " [slurp $kit_cells]]
+        if {$start < 0} {
+            error "standard cell $name is not in the kit's library"
+        }
+        set library [slurp $kit_cells]
+        set stop [string first "\n.ends" $library $start]
+        lappend cells [string range $library $start+1 $stop+5]
+    }
+    return [join $cells \n]
+}
+
+# writes deck.sp in its own folder under the run folder, from a template deck with its .param lines set
+proc converter::write_deck {name template values} {
+    variable root
+    set folder [file join $::env(SIGNOFF_DIR) $name]
+    file mkdir $folder
+    set body [expand [file join $root $template]]
+    foreach {parameter value} $values {
+        set pattern "(?n)^\\.param $parameter = .*$"
+        if {![regexp $pattern $body]} {
+            error "$template has no '.param $parameter' line"
+        }
+        regsub $pattern $body ".param $parameter = $value" body
+    }
+
+    # the logic's compiled image is reached through a short relative name, as d_cosim needs
+    set image [file join $root build logic rsd_logic.vvp]
+    if {![file exists $image]} {
+        error "$image is not built"
+    }
+    file delete [file join $folder rsd_logic.vvp]
+    file link -symbolic [file join $folder rsd_logic.vvp] $image
+    set body [string map [list {$ROOT/build/logic/rsd_logic.vvp} ./rsd_logic.vvp] $body]
+
+    set title [lindex [split $body \n] 0]
+    set rest [join [lrange [split $body \n] 1 end] \n]
+    set deck [join [list $title \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        [standard_cells $body $::env(SIGNOFF_NETLIST)] \
+        $rest] \n]
+    spit [file join $folder deck.sp] $deck
+    return $name
+}
+
+# ngspice runs side by side, one thread each; any failure stops the bench
+proc converter::run_all {names} {
+    set channels {}
+    foreach name $names {
+        set folder [file join $::env(SIGNOFF_DIR) $name]
+        lappend channels $name [open "| sh -c {cd $folder && exec ngspice -b deck.sp -o deck.log} 2>@1" r]
+    }
+    set failed {}
+    foreach {name channel} $channels {
+        read $channel
+        if {[catch {close $channel} message]} {
+            lappend failed "$name: $message"
+        }
+        set log [slurp [file join $::env(SIGNOFF_DIR) $name deck.log]]
+        if {[regexp -line {^.*(Error|error:|ERROR).*$} $log line]} {
+            lappend failed "$name: $line"
+        }
+    }
+    if {[llength $failed] > 0} {
+        error [join $failed \n]
+    }
+}
+
+# samples 0 to 7 hold the start-up after reset, 16 onwards the steady state
+proc converter::record {folder} {
+    set setup [record::read_setup [file join $folder adc_setup.txt]]
+    set table [record::read_table [file join $folder adc_record.txt]]
+    set codes [record::checked_codes $setup $table]
+    dict create \
+        sndr [sndr::measure $codes [expr {int([dict get $setup signal_bin])}]] \
+        codes $codes \
+        startup_cm [record::common_mode_error $setup $table 0 7] \
+        steady_cm [record::common_mode_error $setup $table 16] \
+        seconds [tcl::mathfunc::max {*}[record::transient_seconds [file join $folder deck.log]]]
+}
+
+proc converter::millivolts {volts} {
+    format %.2f [expr {1000.0 * $volts}]
+}
+
+proc converter::adc_report {result noise} {
+    set codes [dict get $result codes]
+    list \
+        [format "sndr_db = %.3f" [dict get $result sndr]] \
+        "code_min = [tcl::mathfunc::min {*}$codes]" \
+        "code_max = [tcl::mathfunc::max {*}$codes]" \
+        "ocm_steady_mv = [millivolts [dict get $result steady_cm]]" \
+        "ocm_startup_mv = [millivolts [dict get $result startup_cm]]" \
+        [format "noise_uv = %.1f" $noise] \
+        [format "cpu_s = %.1f" [dict get $result seconds]]
+}
+
+proc converter::ripple_report {clean ripple noise} {
+    set loss [expr {[dict get $clean sndr] - [dict get $ripple sndr]}]
+    list \
+        [format "sndr_clean_db = %.3f" [dict get $clean sndr]] \
+        [format "sndr_ripple_db = %.3f" [dict get $ripple sndr]] \
+        [format "sndr_loss_db = %.3f" $loss] \
+        "ocm_ripple_mv = [millivolts [dict get $ripple steady_cm]]" \
+        [format "noise_uv = %.1f" $noise] \
+        [format "cpu_s = %.1f" [tcl::mathfunc::max [dict get $clean seconds] [dict get $ripple seconds]]]
+}
