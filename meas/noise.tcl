@@ -1,0 +1,177 @@
+namespace eval noise {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable deck [file join $root benches noise.sp]
+}
+
+# name = value lines of an ngspice log or print file
+proc noise::read_values {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][^\s=]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc noise::figure {values name path} {
+    if {![dict exists $values $name]} {
+        error "$path: no '$name'"
+    }
+    set value [dict get $values $name]
+    if {![string is double -strict $value]} {
+        error "$path: '$name' reads '$value'"
+    }
+    return $value
+}
+
+# squared output noise of every generator in a noise summary, with the generators
+# of the blocks in skip left out; a negative generator prints as nan and is counted
+proc noise::shares {path skip} {
+    set values [read_values $path]
+    set total [figure $values onoise_total $path]
+    set entries [dict create]
+    dict for {name value} $values {
+        if {[regexp {^onoise_total[._](.+)$} $name -> rest]} {
+            dict set entries $rest $value
+        }
+    }
+    if {[dict size $entries] == 0} {
+        error "$path: no generator summary"
+    }
+
+    # device totals repeat their own parts, so only the parts are summed
+    set kept 0.0
+    set skipped 0.0
+    set negative 0
+    dict for {name value} $entries {
+        if {![regexp {^(.+)[._][^._]+$} $name -> parent] || ![dict exists $entries $parent]} {
+            continue
+        }
+        if {[string match -nocase *nan* $value]} {
+            incr negative
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$path: '$name' reads '$value'"
+        }
+        set block [lindex [split $name .] 1]
+        if {$block in $skip} {
+            set skipped [expr {$skipped + $value * $value}]
+        } else {
+            set kept [expr {$kept + $value * $value}]
+        }
+    }
+    if {$kept <= 0.0} {
+        error "$path: no generator reaches the output"
+    }
+    return [dict create total [expr {$total * $total}] kept $kept skipped $skipped negative $negative]
+}
+
+# input-referred figures of one run of benches/noise.sp, in uV rms
+proc noise::figures {folder log} {
+    set values [read_values $log]
+    set figures [dict create]
+    foreach name {sha_track_uv mdac1_sample_uv mdac2_sample_uv} {
+        dict set figures $name [figure $values $name $log]
+    }
+
+    # each stage's own sampling switches are in its kT/C figure
+    set hold [shares [file join $folder noise_hold.txt] {xmdac1}]
+    set amplify [shares [file join $folder noise_amp.txt] {xmdac2}]
+    dict set figures sha_hold_uv [expr {1e6 * sqrt([dict get $hold kept])}]
+    dict set figures mdac1_amp_uv [expr {1e6 * sqrt([dict get $amplify kept]) / 4.0}]
+    dict set figures negative_generators [expr {[dict get $hold negative] + [dict get $amplify negative]}]
+
+    set sum 0.0
+    foreach name {sha_track_uv sha_hold_uv mdac1_sample_uv mdac1_amp_uv mdac2_sample_uv} {
+        set sum [expr {$sum + [dict get $figures $name] ** 2}]
+    }
+    dict set figures input_noise_uv [expr {sqrt($sum)}]
+    return $figures
+}
+
+# the noise deck at the corner of a command bench, in $SIGNOFF_DIR; returns input_noise_uv
+proc noise::input_uv {} {
+    return [dict get [run] input_noise_uv]
+}
+
+proc noise::run {} {
+    variable root
+    variable deck
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "noise: $name is not set"
+        }
+    }
+    set folder [file join $::env(SIGNOFF_DIR) noise]
+    file mkdir $folder
+
+    # the bench deck with its title swapped for the corner's header and netlist
+    set handle [open $deck r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    set path [file join $folder noise.sp]
+    set handle [open $path w]
+    puts $handle [lindex $lines 0]
+    puts $handle ".include $::env(SIGNOFF_HEADER)"
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle $body
+    close $handle
+
+    set log [file join $folder noise.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $path >$log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "noise: ngspice failed ($message), see $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            error "noise: ngspice reported '[string trim $line]', see $log"
+        }
+    }
+    return [figures $folder $log]
+}
+
+proc noise::print {figures {names {}}} {
+    dict for {name value} $figures {
+        if {[llength $names] > 0 && $name ni $names} {
+            continue
+        }
+        if {$name eq "negative_generators"} {
+            puts "$name = $value"
+        } else {
+            puts [format "%s = %.2f" $name $value]
+        }
+    }
+}
+
+# as the noise bench's post, or alone as a command bench with "run"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        if {[lindex $argv 0] eq "run"} {
+            set figures [noise::run]
+            set names {}
+        } else {
+            set folder $env(SIGNOFF_DIR)
+            set figures [noise::figures $folder [file join $folder run.log]]
+            set names {sha_hold_uv mdac1_amp_uv negative_generators input_noise_uv}
+        }
+    } message]} {
+        puts stderr "noise: $message"
+        exit 1
+    }
+    noise::print $figures $names
+}
