@@ -83,6 +83,20 @@ cwr1n res1n vssa 20f
 cwr2p res2p vssa 30f
 cwr2n res2n vssa 30f
 
+* with its strobe low every comparator latch holds either state, and with mismatch the
+* operating point can fail to find one, so each starts low
+.nodeset v(q1_0)=0 v(q1_1)=0 v(q1_2)=0 v(q1_3)=0 v(q1_4)=0 v(q1_5)=0
++ v(q2_0)=0 v(q2_1)=0 v(q2_2)=0 v(q2_3)=0 v(q2_4)=0 v(q2_5)=0
++ v(q3_0)=0 v(q3_1)=0 v(q3_2)=0 v(q3_3)=0 v(q3_4)=0 v(q3_5)=0
++ v(q3_6)=0 v(q3_7)=0 v(q3_8)=0 v(q3_9)=0 v(q3_10)=0 v(q3_11)=0
++ v(q3_12)=0 v(q3_13)=0 v(q3_14)=0 v(xsub1.d0b)={vdd} v(xsub1.d1b)={vdd} v(xsub1.d2b)={vdd}
++ v(xsub1.d3b)={vdd} v(xsub1.d4b)={vdd} v(xsub1.d5b)={vdd} v(xsub2.d0b)={vdd} v(xsub2.d1b)={vdd} v(xsub2.d2b)={vdd}
++ v(xsub2.d3b)={vdd} v(xsub2.d4b)={vdd} v(xsub2.d5b)={vdd} v(xflash.d0b)={vdd} v(xflash.d1b)={vdd} v(xflash.d2b)={vdd}
++ v(xflash.d3b)={vdd} v(xflash.d4b)={vdd} v(xflash.d5b)={vdd} v(xflash.d6b)={vdd} v(xflash.d7b)={vdd} v(xflash.d8b)={vdd}
++ v(xflash.d9b)={vdd} v(xflash.d10b)={vdd} v(xflash.d11b)={vdd} v(xflash.d12b)={vdd} v(xflash.d13b)={vdd} v(xflash.d14b)={vdd}
+.nodeset v(shap)=0.8 v(shan)=0.8 v(res1p)=0.8 v(res1n)=0.8 v(res2p)=0.8 v(res2n)=0.8
++ v(xsha.xp)=1.0 v(xsha.xn)=1.0 v(xmdac1.xp)=1.0 v(xmdac1.xn)=1.0 v(xmdac2.xp)=1.0 v(xmdac2.xn)=1.0
+
 * the switched-capacitor cmfb leaves cmc without a dc path, so each cmc follows its
 * settled level through 1e9 H, which is open above a millihertz
 ecm_sha cmx_sha 0 vol='v(xsha.vcmref) + (v(shap) + v(shan)) / 2 - v(vcm)'

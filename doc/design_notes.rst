@@ -109,3 +109,12 @@ Common mode after reset
 
 Step size of the short benches
    The startup bench read 0.53 % at ss_hot with a 2 ns step and 0.005 % at 0.2 ns, because the trapezoidal rule rang at every step on the held output. The settling and startup benches now run at a 0.2 ns step, which reads settling 0.155 % at ss_hot against 0.11 % at 2 ns.
+
+Noise and mismatch
+------------------
+
+Native switches in .noise
+   The first noise bench gave 83 µV for the SHA's sampled noise at tt, against 144 µV for 2kT/C on 0.4 pF. The kit models the nfet_03v3_nvt with tnoimod = 1, rnoib = 0.38 and tnoib = 7.2e6, so at the large gate drive of an on switch the correlation factor exceeds one and the channel noise at zero drain bias comes out negative (NaN in ngspice's summary). One transmission gate on at 0.8 V gives 0.05 of 4kT/Ron and one at 1.0 V gives 0.34 (noise bench, tt), and 43 generators in the bench's two summaries are negative. The noise bench now takes every stage's switch-limited sampling noise as kT/C of the kit capacitors at the corner, and takes the OTAs' noise from .noise with each stage's own sampling switches left out. The SHA's flip switches are then counted as silent, which understates the hold noise by a few percent. The res_high_po resistors are sane (1.00 of 4kTR).
+
+References lost after a reset
+   The first mim bench read every DAC step as 17.5 times Vref. ``reset`` after ``alterparam`` restores every source, so the AC signal had moved back from the references to the input. The bench now sets the AC magnitudes after each reset.
