@@ -2,8 +2,8 @@ XSCHEMRC := cells/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all netlists logic clean
-all: netlists logic
+.PHONY: all netlists logic layout doc clean
+all: netlists logic layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -18,6 +18,22 @@ build/logic/rsd_logic.vvp: rtl/rsd_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
+# magic exits 0 after a script error, so the log and both cells are checked
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ota.mag
+
+build/layout/ota.mag: layout/ota.tcl build/xschem/ota.spice build/xschem/cmfb.spice
+	@mkdir -p build/layout
+	$(MAGIC) layout/ota.tcl </dev/null >build/layout.log 2>&1
+	@if grep -q 'Error\|error:' build/layout.log || [ ! -s build/layout/cmfb.mag ] || [ ! -s $@ ]; then \
+	    grep -v '^Diagnostic' build/layout.log; rm -f $@; exit 1; fi
+
+# the committed picture of the drawn ota
+doc: doc/ota_layout.png
+
+doc/ota_layout.png: build/layout/ota.mag layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/ota.gds $@
+
 clean:
 	rm -rf build
 
@@ -28,5 +44,5 @@ sim: netlists logic
 unit:
 	tclsh tests/measure.test
 
-test: netlists logic
+test: netlists logic layout
 	tclsh tests/run.tcl
