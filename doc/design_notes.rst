@@ -109,3 +109,15 @@ Common mode after reset
 
 Step size of the short benches
    The startup bench read 0.53 % at ss_hot with a 2 ns step and 0.005 % at 0.2 ns, because the trapezoidal rule rang at every step on the held output. The settling and startup benches now run at a 0.2 ns step, which reads settling 0.155 % at ss_hot against 0.11 % at 2 ns.
+
+OTA and CMFB layout
+-------------------
+
+Folded current sources
+   A first layout folded the tall single-finger devices (for example MN4 and MN5, 37.5 µm wide, into four fingers) to keep the rows short. The OTA's idle current then rose from 780 to 819 µA at tt (ota_gain bench, extracted against schematic), because the kit's models are binned by finger width, so a folded mirror no longer matched its reference. Every device is now drawn with the schematic's finger width and count, which gives 780.3 µA extracted. A change of nf belongs in the schematic.
+
+Routing asymmetry in the CMFB
+   The first CMFB placement interleaved the outp and outn switches, and the channel router gave ``cmc`` 3.3 fF to outn against 2.6 fF to outp, besides unequal couplings of the refresh nodes. A 0.6 V differential output then moved the sense error by ±11 mV (cmfb_sense bench, extracted, tt). The cell is now mirrored about its centre, which leaves 0.25 mV between the two output polarities. Giving each mirrored pair one common track length made the error worse (−11 to −14 mV over the corners), because the longer tracks load the refresh nodes, so the CMFB keeps its shortest tracks.
+
+CMFB charge injection
+   The switched-capacitor CMFB alone leaves ``cmc`` below vcmref + (output common mode − vcm) at the end of the refresh phase, which is the end of amplify in the MDACs. The cmfb_sense bench reads −11.8 mV at tt, −8.7 mV at ss_hot and ss_cold and −14.0 mV at ff_cold on the schematic, and −4.9 to −8.2 mV extracted, against the 5 mV that the plan allows for the output common mode. The error is steady after 40 periods and moves with the parasitic capacitance of the refresh nodes. The likely cause is the switches' channel charge: each transmission gate pairs a 0.42/0.5 µm native NMOS with a 0.42/0.35 µm PMOS, and at a ``cmc`` level near 0.71 V the PMOS carries much less channel charge than the native device, so the charge left on the refresh caps each period is not cancelled. This was not traced further.
