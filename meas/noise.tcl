@@ -1,7 +1,6 @@
-namespace eval noise {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable deck [file join $root benches noise.sp]
-}
+source [file join [file dirname [info script]] converter.tcl]
+
+namespace eval noise {}
 
 # name = value lines of an ngspice log or print file
 proc noise::read_values {path} {
@@ -103,46 +102,15 @@ proc noise::input_uv {} {
 }
 
 proc noise::run {} {
-    variable root
-    variable deck
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "noise: $name is not set"
         }
     }
+    converter::write_deck noise benches/noise.sp {}
+    converter::run_all noise
     set folder [file join $::env(SIGNOFF_DIR) noise]
-    file mkdir $folder
-
-    # the bench deck with its title swapped for the corner's header and netlist
-    set handle [open $deck r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-    set path [file join $folder noise.sp]
-    set handle [open $path w]
-    puts $handle [lindex $lines 0]
-    puts $handle ".include $::env(SIGNOFF_HEADER)"
-    puts $handle ".include $::env(SIGNOFF_NETLIST)"
-    puts $handle $body
-    close $handle
-
-    set log [file join $folder noise.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $path >$log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "noise: ngspice failed ($message), see $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            error "noise: ngspice reported '[string trim $line]', see $log"
-        }
-    }
-    return [figures $folder $log]
+    return [figures $folder [file join $folder deck.log]]
 }
 
 proc noise::print {figures {names {}}} {
