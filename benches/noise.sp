@@ -40,23 +40,26 @@ if abs(ocm_error_mv) > 50
   quit 1
 end
 
-* resistor and switch densities against 4kTR, from the noise in 1 to 2 MHz
+* resistor and switch densities against 4kTR, from the noise in 1 to 2 MHz; squared
+* outputs keep the sign of a negative generator, which would otherwise print as nan
+set sqrnoise
 noise v(rgate) irgate lin 11 1meg 2meg
-let ratio = onoise_total ^ 2 / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_gate)
+let ratio = onoise_total / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_gate)
 echo "res_noise_ratio = $&ratio"
 noise v(rclk) irclk lin 11 1meg 2meg
-let ratio = onoise_total ^ 2 / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_clk)
+let ratio = onoise_total / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_clk)
 echo "res_noise_ratio_clkgen = $&ratio"
 noise v(swtopb) iswtop lin 11 1meg 2meg
-let ratio = onoise_total ^ 2 / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_top)
+let ratio = onoise_total / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_top)
 echo "switch_noise_ratio_top = $&ratio"
 noise v(swmidb) iswmid lin 11 1meg 2meg
-let ratio = onoise_total ^ 2 / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_mid)
+let ratio = onoise_total / 1meg / (4 * {$op_plot}.kt * {$op_plot}.r_mid)
 echo "switch_noise_ratio_signal = $&ratio"
 
 * switch-limited sampling noise is kT/C of the sampling capacitance, because the kit's
 * native nmos gives negative channel noise when on at zero drain bias (switch ratios above)
 ac lin 1 1meg 1meg
+set ac_plot = $curplot
 let c_sha = mag(i(vcsha)) / (2 * pi * 1meg)
 let c_unit = mag(i(vcunit)) / (2 * pi * 1meg)
 let sha_track_uv = 1e6 * sqrt(2 * {$op_plot}.kt / c_sha)
@@ -75,10 +78,12 @@ echo "mdac2_sample_uv = $&mdac2_sample_uv"
 * decade above the fastest switch pole, and below 1 kHz flicker noise is an offset
 * within one video line
 
-* ph1: the sha tracks, mdac1 amplifies into mdac2
+* ph1: the sha tracks, mdac1 amplifies into mdac2; the sha's simulated sampling noise is
+* printed against its kT/C
 noise v(frozen_sha) vinp dec 20 1k 100g
-let sha_track_sim_uv = 1e6 * onoise_total
-echo "sha_track_sim_uv = $&sha_track_sim_uv"
+let ratio = onoise_total / (2 * {$op_plot}.kt / {$ac_plot}.c_sha)
+echo "sha_track_sim_ratio = $&ratio"
+unset sqrnoise
 noise v(frozen_m2) vinp dec 20 1k 100g 1
 let amp_sim_uv = 1e6 * onoise_total / 4
 echo "amp_sim_uv = $&amp_sim_uv"

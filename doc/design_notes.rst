@@ -119,10 +119,16 @@ Noise and mismatch
 ------------------
 
 Native switches in .noise
-   The first noise bench gave 83 µV for the SHA's sampled noise at tt, against 144 µV for 2kT/C on 0.4 pF. The kit models the nfet_03v3_nvt with tnoimod = 1, rnoib = 0.38 and tnoib = 7.2e6, so at the large gate drive of an on switch the correlation factor exceeds one and the channel noise at zero drain bias comes out negative (NaN in ngspice's summary). One transmission gate on at 0.8 V gives 0.05 of 4kT/Ron and one at 1.0 V gives 0.34 (noise bench, tt), and 43 generators in the bench's two summaries are negative. The noise bench now takes every stage's switch-limited sampling noise as kT/C of the kit capacitors at the corner, and takes the OTAs' noise from .noise with each stage's own sampling switches left out. The SHA's flip switches are then counted as silent, which understates the hold noise by a few percent. The res_high_po resistors are sane (1.00 of 4kTR).
+   The first noise bench gave 83 µV for the SHA's sampled noise at tt, against 144 µV for 2kT/C on 0.4 pF. The kit models the nfet_03v3_nvt with tnoimod = 1, rnoib = 0.38 and tnoib = 7.2e6, so at the large gate drive of an on switch the correlation factor exceeds one and the channel noise at zero drain bias comes out negative (NaN in ngspice's summary). One transmission gate on at 0.8 V gives 0.05 of 4kT/Ron and one at 1.0 V gives 0.34 at tt, and at ff_cold both are negative (-1.28 and -0.55), as is the SHA's whole simulated sampling noise (-0.33 of 2kT/C). Up to 75 generators in the bench's two summaries are negative (noise bench, schematic). The noise bench now takes every stage's switch-limited sampling noise as kT/C of the kit capacitors at the corner, and takes the OTAs' noise from .noise with each stage's own sampling switches left out. The SHA's flip switches are then counted as silent, which understates the hold noise by a few percent. The res_high_po resistors are sane (1.00 of 4kTR).
 
 References lost after a reset
    The first mim bench read every DAC step as 17.5 times Vref. ``reset`` after ``alterparam`` restores every source, so the AC signal had moved back from the references to the input. The bench now sets the AC magnitudes after each reset.
+
+Operating point with mismatch
+   In the first offset run, two of 40 samples lost their operating point: gmin and source stepping failed and ngspice fell back to a transient operating point, which ran for more than ten minutes. With their strobes low, the 27 comparators' latches can hold either state. The phase frame now sets every latch low and every OTA output and summing node near its level with ``.nodeset``, and every sample converges.
+
+SHA offset against the test headroom
+   The -0.1 dBFS sine of the SNDR rows leaves 6.9 mV before the code saturates, which allows 5.8 mV of OTA offset at the SHA's feedback factor of 0.84. Over 20 samples the SHA configuration gives a sigma of 3.5 mV, a mean of 0.8 mV and a worst of 7.7 mV, so two samples miss at both slow corners (offset bench). The MDAC offsets (sigma 3.4 to 3.6 mV) are far inside their 31.5 mV budget. No fix is in yet. A larger input pair, or an input level a little below -0.1 dBFS in the benches, are the candidates.
 
 OTA and CMFB layout
 -------------------
