@@ -128,7 +128,7 @@ Operating point with mismatch
    In the first offset run, two of 40 samples lost their operating point: gmin and source stepping failed and ngspice fell back to a transient operating point, which ran for more than ten minutes. With their strobes low, the 27 comparators' latches can hold either state. The phase frame now sets every latch low and every OTA output and summing node near its level with ``.nodeset``, and every sample converges.
 
 SHA offset against the test headroom
-   The -0.1 dBFS sine of the SNDR rows leaves 6.9 mV before the code saturates, which allows 5.8 mV of OTA offset at the SHA's feedback factor of 0.84. Over 20 samples the SHA configuration gives a sigma of 3.5 mV, a mean of 0.8 mV and a worst of 7.7 mV, so two samples miss at both slow corners (offset bench). The MDAC offsets (sigma 3.4 to 3.6 mV) are far inside their 31.5 mV budget. No fix is in yet. A larger input pair, or an input level a little below -0.1 dBFS in the benches, are the candidates.
+   The -0.1 dBFS sine of the SNDR rows leaves 6.9 mV before the code saturates, which allows 5.8 mV of OTA offset at the SHA's feedback factor of 0.84. With the extracted OTA and CMFB, 20 samples of the SHA configuration give a sigma of 4.3 mV, a mean of 1.4 mV and a worst of 11.4 mV, so 7 of the 40 values at ss_hot and ss_cold miss (offset bench). The MDAC offsets (sigma 3.6 to 3.7 mV, worst 8.0 mV) are far inside their 31.5 mV budget. No fix is in yet. A larger input pair, or an input level a little below -0.1 dBFS in the benches, are the candidates.
 
 OTA and CMFB layout
 -------------------
