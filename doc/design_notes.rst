@@ -130,6 +130,9 @@ Operating point with mismatch
 SHA offset against the test headroom
    The -0.1 dBFS sine of the SNDR rows leaves 6.9 mV before the code saturates, which allows 5.8 mV of OTA offset at the SHA's feedback factor of 0.84. With the extracted OTA and CMFB, 20 samples of the SHA configuration give a sigma of 4.3 mV, a mean of 1.4 mV and a worst of 11.4 mV, so 7 of the 40 values at ss_hot and ss_cold miss (offset bench). The MDAC offsets (sigma 3.6 to 3.7 mV, worst 8.0 mV) are far inside their 31.5 mV budget. No fix is in yet. A larger input pair, or an input level a little below -0.1 dBFS in the benches, are the candidates.
 
+Noise procedure under a command bench
+   Once the noise deck moved its circuit into the phase frame, the procedure that the converter benches call failed at every corner, because ngspice read the frame's ``$ROOT`` include as an environment variable, and the converter's netlist lacked the four kit gates of the MDAC's DAC unit. The procedure now writes and runs the noise deck through the converter benches' deck writer, which puts every include in place and adds the missing gates.
+
 OTA and CMFB layout
 -------------------
 
