@@ -49,7 +49,7 @@ test: netlists logic layout
 
 # each block's short bench at the crossing corners; outside CI, results go to doc/crossings.rst
 CROSSINGS := ss_cold_rcnom,ff_hot_lowv,ss_rclow,ff_rchigh
-crossings: netlists logic
+crossings: netlists logic layout
 	signoff sim crossings/crossings.toml tgate clkgen comparator dac ota_gain loop settling startup \
 		--corner $(CROSSINGS) -j 4 --out build/crossings >build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status

@@ -144,3 +144,5 @@ Routing asymmetry in the CMFB
 
 CMFB charge injection
    The switched-capacitor CMFB alone leaves ``cmc`` below vcmref + (output common mode − vcm) at the end of the refresh phase, which is the end of amplify in the MDACs. The cmfb_sense bench reads −11.8 mV at tt, −8.7 mV at ss_hot and ss_cold and −14.0 mV at ff_cold on the schematic, and −4.9 to −8.2 mV extracted, against the 5 mV that the plan allows for the output common mode. The error is steady after 40 periods and moves with the parasitic capacitance of the refresh nodes. The likely cause is the switches' channel charge: each transmission gate pairs a 0.42/0.5 µm native NMOS with a 0.42/0.35 µm PMOS, and at a ``cmc`` level near 0.71 V the PMOS carries much less channel charge than the native device, so the charge left on the refresh caps each period is not cancelled. This was not traced further.
+
+   A native dummy on ``cmc``, driven by ``ph2b`` with its drain and source both on ``cmc``, was tried to take back that charge. At 0.42/0.9 µm it brought the schematic error within ±1.6 mV at every corner, but the extracted cell read +12.5 to +18.4 mV, and +11.6 to +15.3 mV at 0.42/0.5 µm, the smallest the device allows (cmfb_sense bench). The drawn dummy and its ``ph2b`` wiring add more than the schematic shows, so the dummy is not used and the row stays on the pending list. The refresh caps were 100 fF in these runs, and they did not move the error, which points at the ``cmc`` side of the sharing switches rather than the refresh side.

@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - Kind ``models`` runs no DRC, LVS or extraction, so extracted rows could be signed on an unmatched netlist.
      - blocks
      - The drawn OTA and CMFB get their own configuration of kind ``analog``, and ``layout`` keys in ``signoff/yanpipe.toml``.
-     - Not built yet: the layout comes with the corners release. Listed in ``signoff/pending``.
+     - ``signoff run signoff/ota.toml``: DRC in KLayout and Magic, LVS, capacitance extraction, the rows ``ota_gain`` and ``cmfb_sense_error`` on each cell alone, and the fault ``input_pair_finger`` caught by LVS. Every bench of ``signoff/yanpipe.toml`` simulates the extracted OTA and CMFB.
    * - R5
      - A booster left dead after power-up drops the gain to about 32 dB while the main CMFB still holds the output common mode, so a common-mode start-up check passes.
      - blocks
@@ -102,8 +102,8 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R13
      - Reset ties ``cmc`` to ``vcmref`` but leaves the outputs free, so they start 0.09 to 0.22 V from VCM and decay by 0.68 a period. The printed common-mode error is this start-up. In steady state the MDAC outputs sit 8 to 10 mV below VCM.
      - blocks
-     - Reset also ties each OTA's outputs to VCM through a minimum native device, so the sense caps start at VCM less ``vcmref``. The steady error is not traced yet and stays on the pending list under ``common-mode``.
-     - ``ocm_error_mv`` of ``adc`` and ``settling``. The comparator bench at both signs of the measured error comes with the ``kick`` bench.
+     - Reset also ties each OTA's outputs to VCM through a minimum native device, so the sense caps start at VCM less ``vcmref``. The start-up error that remains comes from the sink needing a gate voltage 7 to 14 mV below ``vcmref``, which the sense caps multiply by about eight at release; 100 fF refresh caps remove two thirds of it each period. The steady error is listed under ``common-mode`` with its two parts: that replica error, and the CMFB switches' channel charge (``cmfb_sense`` reads −7 to −12 mV extracted).
+     - ``ocm_startup_mv`` (samples 0 to 7) and ``ocm_steady_mv`` (samples 16 to 63) of ``adc``, and ``cmfb_sense_error`` in ``signoff/ota.toml``.
    * - R14
      - The strobe rose 0.15 ns after the early phase and 0.38 ns before the main phase fell, while a decision takes 1.4 ns, so the comparators integrated across the opening of the driving stage's feedback. The native top-plate switch turned off only about 64 ps before the tail conducted.
      - blocks
@@ -112,8 +112,8 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R15
      - ngspice lowers trtol to 1 for the logic's XSPICE devices, which doubles the CPU time of a converter run. The ripple bench runs 140 periods in one process.
      - blocks the CI aim
-     - ``set xtrtol=7`` was tried on the converter at tt and changed its result from 48.0 to 40.1 dB (40 kΩ gate filters, same circuit at both settings), so it is not used. The ripple bench is still one process.
-     - ``cpu_s`` of ``adc`` and ``ripple``. CPU budget and CI time stay on the pending list under ``cpu-budget``.
+     - ``xtrtol`` was tried at 7, 3 and 2 on the converter at tt against the default and failed at each, because the residues are integrated too coarsely: 41.3, 46.4 and 48.4 dB against 48.8 dB, with codes up to 3, 2 and 1 LSB off (see the design notes). The benches keep the default. The ripple bench runs its clean and rippled records as two ngspice processes of one command bench, each as long as one ``adc`` run.
+     - ``cpu_s`` of ``adc`` and ``ripple``, and CI's wall time in the README. The CPU budget stays on the pending list under ``cpu-budget``.
    * - R16
      - The DAC sent a unit with ``up`` set and ``low`` clear to +ref, so the bubble 1,1,0,1,0,0 put three units high with three ones counted and moved the code by 32 LSB.
      - margin
