@@ -93,12 +93,12 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
      - At every strobe the shared node's common mode falls by 175 to 257 mV within 1.5 ns while the taps move about 10 mV, so the signal pair loses its overdrive and the decision follows the tap pair. Flash thresholds near m = ±1 sit 0.26 to 0.30 V off.
      - blocks
      - Every comparator gate, signal and tap side alike, sits behind 20 kΩ of res_high_po with 100 fF of MIM to VSSA. Each unit's kick stays on its own gates, equal on both pairs, and reaches the shared node and its neighbours spread over 2 ns, mostly after the decision.
-     - ``adc`` at tt and the ``sndr`` rows at every corner. The ``kick`` bench (R12) comes with the corners release.
+     - ``adc`` at tt and the ``sndr`` rows at every corner, on the extracted OTA. The ``kick`` bench (R12) is not landed yet.
    * - R12
      - The comparator bench drives its units through 1.5 kΩ and 500 fF with two or three units a node and strobes from a pulse source, so it shows about 48 mV of kick where the converter shows about 290 mV.
      - blocks
      - A ``kick`` bench with a whole bank on its real driver, strobed by the clock generator, stepped across m = +7, −7 and ±1 with the common-mode error of both signs, and the same loading for the ``comparator`` row.
-     - Not built yet: it comes with the corners release.
+     - Not landed yet. Listed in ``signoff/pending`` under ``kick-bench``.
    * - R13
      - Reset ties ``cmc`` to ``vcmref`` but leaves the outputs free, so they start 0.09 to 0.22 V from VCM and decay by 0.68 a period. The printed common-mode error is this start-up. In steady state the MDAC outputs sit 8 to 10 mV below VCM.
      - blocks
@@ -128,4 +128,4 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
      - The m = 7 unit at ss_cold had a systematic +18 mV and a sigma of 7.6 mV, so about 0.6 % of outer units land beyond 37.5 mV.
      - margin toward ``dnl``
      - The kick part of the systematic error is gone with the R11 fix. At tt and at ss_cold the m = 7 mean is now −11.2 mV over 20 samples, which is the bench's 5 mV common-mode error seen through the nearly-off device of each pair (about twice the error). The sigma is 7.3 to 7.4 mV, still over the plan's 5 mV.
-     - ``comparator_offset`` at tt and ss_cold. Sizing for sigma comes with the corners release.
+     - ``comparator_offset`` at tt and ss_cold. Sizing for sigma is not done yet and is listed in ``signoff/pending`` under ``comparator-sigma``.

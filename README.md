@@ -38,11 +38,13 @@ Every figure comes from the schematic (no block is drawn yet), from one clean-cl
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | not built |
 | SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.4 dB | tt | adc | met |
 
-Each comparator's four gates sit behind 20 kΩ of res_high_po with 100 fF of MIM, so a comparator keeps its own kick on its gates during the decision and its neighbours on the same node do not see it. The clock generator holds each strobe until the next stage's top plates are open and keeps the driving stage's feedback closed until the slowest comparator has decided. What remains of the SNDR loss at tt is flash decisions up to 28 mV off and residue errors of a few millivolts that alternate from sample to sample. The bus itself is exact: the post checks every word against the correction of the recorded decisions.
+Each comparator's four gates sit behind 20 kΩ of res_high_po with 100 fF of MIM, so a comparator keeps its own kick on its gates during the decision and its neighbours on the same node do not see it. The clock generator holds each strobe until the next stage's top plates are open and keeps the driving stage's feedback closed until the slowest comparator has decided. The bus itself is exact: the bench checks every word against the correction of the recorded decisions.
 
-Supply ripple is not met. Each 50 mV step of VDDA moves every OTA's output common mode by about 40 mV, because the switched-capacitor CMFB holds the old difference between `cmc` and the outputs while the PMOS fold sources need `cmc` to follow VDDA, and the error decays only by 0.68 a period. The outer comparators move by about twice the common-mode error. The steady output common mode also misses its 5 mV budget (15.9 mV at tt, 24.9 mV at ff_cold). `signoff/pending` lists every row above that is not met or not built.
+The OTA and its CMFB are drawn (`layout/ota.tcl`, checked by `signoff/ota.toml`), and every bench simulates their extracted netlists with capacitance only. The common-mode loop drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, so a VDDA step leaves the output common mode within about 5 mV. ngspice's devices are silent in transient, so the converter benches first run `.noise` on the SHA and MDAC1 at their corner and add the input-referred result (`noise_uv`, an estimate) at the input as seeded Gaussian steps. Sampling noise is taken as kT/C of the kit capacitors, because the kit's native switch gives negative channel noise in `.noise`.
 
-One whole-converter transient at tt costs about 1200 CPU-seconds (adc bench, one thread, with the other corners running beside it), against a budget of 8 CPU-minutes, and a whole CI run took 53 minutes on 8 cores, 52 of them waiting for the ripple bench at ss_cold. The cost sits in the clock edges, where 27 comparators regenerate and the clock generator's drivers switch. `set xtrtol=7` halves it but changes the decisions (40.1 against 48.0 dB on the same circuit), so the benches keep ngspice's default. The ripple bench runs 140 periods in one transient and costs about twice as much, and it sets CI's wall time.
+One whole-converter transient at tt costs CPU_TT CPU-seconds in CI (adc bench, one thread, with ten other converter runs beside it on 8 cores), against a budget of 8 CPU-minutes. Load time is 78 % of it: 9916 equations and about 500 time points a period, clustered within 2 ns of each phase event, where 27 comparators regenerate and the clock drivers switch. Looser transient tolerances were tried and each changed codes (see the design notes), so the benches keep ngspice's default. A whole CI run took CI_MIN minutes on 8 cores, most of it in the eleven converter runs (five adc runs and the clean and rippled records of three ripple runs).
+
+The crossing corners outside the locked set (`make crossings`) are recorded in `doc/crossings.rst`.
 
 ## Use
 
@@ -55,7 +57,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part of the specification not yet built. CI passes on OPEN and PASS and fails on FAIL and ERROR.
 
-Other tools used as installed: ngspice (with XSPICE d_cosim), xschem with the kit's symbols, Icarus Verilog, Tcl 8.6 with tcllib (math::fourier, tcltest), and the SKY130 PDK under `$PDK_ROOT`.
+Other tools used as installed: ngspice (with XSPICE d_cosim), xschem with the kit's symbols, Magic and netgen with the kit's set-up, KLayout with its Python module, Icarus Verilog, Tcl 8.6 with tcllib (math::fourier, tcltest), and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Interface
 
@@ -100,7 +102,7 @@ Every switch is a transmission gate of a native nfet_03v3_nvt (12/0.5 µm) and a
 | ss_cold | 214.3 | 151.8 | 62.5 | 196.8 |
 | ff_cold | 126.4 | 118.0 | 8.3 | 124.0 |
 
-The budget is 300 Ω worst and 150 Ω of spread at both ss corners. The CMFB switches are minimum-size pairs of the same device types inside the cell, because the larger gate's charge injection into the 25 fF refresh caps moved the output common mode by up to 217 mV.
+The budget is 300 Ω worst and 150 Ω of spread at both ss corners. The CMFB switches are minimum-size pairs of the same device types inside the cell, because the larger gate's charge injection into the refresh caps moved the output common mode by up to 217 mV.
 
 ## Files
 
@@ -110,9 +112,11 @@ The budget is 300 Ω worst and 150 Ω of spread at both ss corners. The CMFB swi
 | `spice/` | SPICE parents: `sha`, `mdac` (used twice), `subadc` (used twice), `flash`, `yanpipe`, and `rsd_logic` (the logic in d_cosim) |
 | `rtl/` | `rsd_logic.sv` |
 | `benches/` | ngspice testbenches, one per bench name in `signoff/yanpipe.toml` |
-| `meas/` | Tcl measurement: RSD correction, SNDR from a 64-point coherent FFT, bench posts |
+| `layout/` | Magic Tcl script that draws the OTA and the CMFB, and the generator of `doc/ota_layout.png` |
+| `meas/` | Tcl measurement: RSD correction, SNDR from a 64-point coherent FFT, the converter and noise command benches, bench posts |
 | `tests/` | tcltest cases of the measurement, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | sign-off configurations (`yanpipe.toml` for the converter, `ota.toml` for the drawn cells), the locked limits and the pending list |
+| `crossings/` | configuration of the crossing corners run by `make crossings` |
+| `doc/` | design review table, design notes, crossing results and the OTA layout plot |
 
 Netlists, the compiled logic and all simulation output go to `build/`, which is never committed.
