@@ -115,6 +115,9 @@ Common mode after reset
 Step size of the short benches
    The startup bench read 0.53 % at ss_hot with a 2 ns step and 0.005 % at 0.2 ns, because the trapezoidal rule rang at every step on the held output. The settling and startup benches now run at a 0.2 ns step, which reads settling 0.155 % at ss_hot against 0.11 % at 2 ns.
 
+Converter runs past their time-out
+   With the extracted OTA a converter run costs about a third more CPU, and a scratch sign-off run beside other work had fifteen ngspice processes on eight cores. Every converter run then passed the bench's 60-minute time-out and was stopped with no result. The adc and ripple benches now allow 100 minutes.
+
 Noise and mismatch
 ------------------
 

@@ -13,36 +13,43 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), from one clean-clone run of `.ci/run` on commit ef6dc86 (`signoff run signoff/yanpipe.toml` with the locked corners). The worst corner is named, and only the comparator row draws mismatch.
+The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. The converter rows of this table come from scratch `signoff sim` runs on the schematic OTA, because the clean-clone run of `.ci/run` on the drawn OTA had not finished when this table was written. The block figures marked "layout run" come from `signoff sim` runs of the same benches on the extracted OTA while it was drawn, and the mismatch figures from 20 fixed-seed samples at ss_hot and ss_cold. The worst corner is named.
 
-| row | limit | result | worst at | bench | status |
-|---|---|---|---|---|---|
-| SNDR, typical | ≥ 44 dB | 46.8 dB | tt | adc | met |
-| SNDR, every corner | ≥ 44 dB | 45.1 dB (46.8 tt, 49.1 ss_hot, 48.9 ss_cold) | ff_cold | adc | met |
-| SNDR loss with supply ripple | ≤ 1.5 dB | 6.68 dB (49.0 dB clean, 42.3 dB with ripple); 5.42 dB at ss_hot, 3.16 dB at tt | ss_cold | ripple | not met |
-| OTA DC gain over ±0.6 V | ≥ 66 dB | 77.5 dB | ss_hot | ota_gain | met |
-| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.155 % | ss_hot | settling | met |
-| phase margin, MDAC1 loop | ≥ 60° | 84.9° | tt | loop | met |
-| phase margin, CMFB loops | ≥ 50° | 83.0° | ss_cold | loop | met |
-| phase margin, SHA loop | ≥ 60° | 78.8° | ff_cold | loop | met |
-| phase margin, MDAC2 loop | ≥ 60° | 81.4° | ff_cold | loop | met |
-| phase margin, booster loops | ≥ 60° | 78.3° | ff_cold | loop | met |
-| phase margin, booster CMFB loops | ≥ 50° | 62.6° | ff_cold | loop | met |
-| MDAC1 loop crossover | ≥ 32 MHz (48 at tt) | 51.1 MHz (64.4 at tt) | ss_hot | loop | met |
-| SHA gain error after power-up | ≤ 0.5 % | 0.065 % | ff_cold | startup | met |
-| comparator trip error, 20 mismatch samples | ±37.5 mV | −35.4 mV | ss_cold, sample 18 | comparator | met |
-| DAC level against the decision count, 64 patterns | 0 errors | 0 | every corner | dac | met |
-| power at 10 MS/s | ≤ 18 mW | | | typical | not built |
-| model against transistors | ≤ 1.5 dB | | | typical | not built |
-| DNL, INL, missing codes | ±0.5 LSB, ±1 LSB, 0 | | | model | not built |
-| logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | not built |
-| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.4 dB | tt | adc | met |
+| row | limit | result | worst at | bench | view | status |
+|---|---|---|---|---|---|---|
+| SNDR, typical | ≥ 44 dB | 48.8 dB (scratch run before the refresh change) | tt | adc | schematic | met there |
+| SNDR, every corner | ≥ 44 dB | 49.1 dB at ss_cold (scratch run); ss_hot and ff_cold not run on this design outside CI | | adc | schematic | open |
+| SNDR loss with supply ripple | ≤ 1.5 dB | rippled record 47.6 dB at ss_cold with 25 fF refresh caps (scratch run); no clean-against-rippled pair on this design outside CI | ss_cold | ripple | schematic | open |
+| OTA DC gain over ±0.6 V | ≥ 66 dB | 78.2 dB (layout run) | ss_hot | ota_gain | extracted | met |
+| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.123 % (layout run) | ss_hot | settling | extracted OTA | met |
+| phase margins, MDAC1, SHA, MDAC2, boosters | ≥ 60° | 76.3° booster (layout run); 83.7° MDAC1 | ss_hot | loop | extracted OTA | met |
+| phase margins, CMFB and booster CMFB loops | ≥ 50° | 63.7° booster CMFB (layout run); 70.0° CMFB at ss_cold (schematic) | ss_hot | loop | extracted OTA | met |
+| MDAC1 loop crossover | ≥ 32 MHz (48 at tt) | 47.5 MHz (60.1 at tt, layout run) | ss_hot | loop | extracted OTA | met |
+| SHA gain error after power-up | ≤ 0.5 % | 0.098 % (schematic OTA, before the refresh change) | ff_cold | startup | schematic | met |
+| comparator trip error, 20 samples | ±37.5 mV | −35.4 mV | ss_cold | comparator | schematic | met |
+| DAC level against the decision count, 64 patterns | 0 errors | 0 | every corner | dac | schematic | met |
+| OTA gain, cell alone | ≥ 66 dB | 78.3 dB | ss_hot | ota_open_loop (ota.toml) | extracted | met |
+| CMFB sense error, cell alone | ±5 mV | −11.9 mV | ff_cold | cmfb_sense (ota.toml) | extracted | not met |
+| res_high_po noise against 4kTR | 0.8 to 1.25 | 1.00 | every corner | noise | schematic | met |
+| SHA OTA offset, 20 samples | ±5.8 mV | 11.4 mV (sigma 4.3 mV) | ss_cold | offset | extracted OTA | not met |
+| MDAC1 and MDAC2 OTA offsets, 20 samples | ±31.5 mV | 8.0 mV (sigma 3.7 mV) | ss_cold | offset | extracted OTA | met |
+| MDAC1 gain and DAC steps from MIM ratios, 20 samples | ±0.78 % | 0.199 % | ss_hot | mim | schematic | met |
+| input-referred noise (estimate from .noise) | | 330 µV rms | ss_hot | noise | extracted OTA | printed |
+| power at 10 MS/s | ≤ 18 mW | | | typical | | not built |
+| model against transistors | ≤ 1.5 dB | | | typical | | not built |
+| DNL, INL, missing codes | ±0.5 LSB, ±1 LSB, 0 | | | model | | not built |
+| logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | not built |
+| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 46.9 dB (scratch run before the refresh change) | tt | adc | schematic | met there |
+
+The drawn OTA covers 11,759 µm² with 1,260 fF of wiring and the CMFB 1,093 µm² with 75 fF (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS. `signoff/pending` lists every row above that is not met or not built.
+
+![OTA layout](doc/ota_layout.png)
 
 Each comparator's four gates sit behind 20 kΩ of res_high_po with 100 fF of MIM, so a comparator keeps its own kick on its gates during the decision and its neighbours on the same node do not see it. The clock generator holds each strobe until the next stage's top plates are open and keeps the driving stage's feedback closed until the slowest comparator has decided. The bus itself is exact: the bench checks every word against the correction of the recorded decisions.
 
 The OTA and its CMFB are drawn (`layout/ota.tcl`, checked by `signoff/ota.toml`), and every bench simulates their extracted netlists with capacitance only. The common-mode loop drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, so a VDDA step leaves the output common mode within about 5 mV. ngspice's devices are silent in transient, so the converter benches first run `.noise` on the SHA and MDAC1 at their corner and add the input-referred result (`noise_uv`, an estimate) at the input as seeded Gaussian steps. Sampling noise is taken as kT/C of the kit capacitors, because the kit's native switch gives negative channel noise in `.noise`.
 
-One whole-converter transient at tt costs CPU_TT CPU-seconds in CI (adc bench, one thread, with ten other converter runs beside it on 8 cores), against a budget of 8 CPU-minutes. Load time is 78 % of it: 9916 equations and about 500 time points a period, clustered within 2 ns of each phase event, where 27 comparators regenerate and the clock drivers switch. Looser transient tolerances were tried and each changed codes (see the design notes), so the benches keep ngspice's default. A whole CI run took CI_MIN minutes on 8 cores, most of it in the eleven converter runs (five adc runs and the clean and rippled records of three ripple runs).
+One whole-converter transient at tt costs about 1500 CPU-seconds on the schematic OTA (adc bench, one thread, with three other runs beside it on 8 cores) and about a third more on the extracted one, against a budget of 8 CPU-minutes. Load time is 78 % of it: 9916 equations and about 500 time points a period, clustered within 2 ns of each phase event, where 27 comparators regenerate and the clock drivers switch. Looser transient tolerances were tried and each changed codes (see the design notes), so the benches keep ngspice's default. A whole CI run is dominated by the eleven converter runs (five adc runs and the clean and rippled records of three ripple runs), which share the 8 cores. A clean-clone run beside other work needed more than 45 minutes for them alone.
 
 The crossing corners outside the locked set (`make crossings`) are recorded in `doc/crossings.rst`.
 
