@@ -13,13 +13,13 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. The converter rows of this table come from scratch `signoff sim` runs on the schematic OTA, because the clean-clone run of `.ci/run` on the drawn OTA had not finished when this table was written. The block figures marked "layout run" come from `signoff sim` runs of the same benches on the extracted OTA while it was drawn, and the mismatch figures from 20 fixed-seed samples at ss_hot and ss_cold. The worst corner is named.
+The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. The converter rows come from the clean-clone run of `.ci/run` on commit 61f745c, read from its run folders before the run had finished (its ff_cold converter run was still going). The block figures marked "layout run" come from `signoff sim` runs of the same benches on the extracted OTA while it was drawn, and the mismatch figures from 20 fixed-seed samples at ss_hot and ss_cold. The worst corner is named.
 
 | row | limit | result | worst at | bench | view | status |
 |---|---|---|---|---|---|---|
-| SNDR, typical | ≥ 44 dB | 48.8 dB (scratch run before the refresh change) | tt | adc | schematic | met there |
-| SNDR, every corner | ≥ 44 dB | 49.1 dB at ss_cold (scratch run); ss_hot and ff_cold not run on this design outside CI | | adc | schematic | open |
-| SNDR loss with supply ripple | ≤ 1.5 dB | rippled record 47.6 dB at ss_cold with 25 fF refresh caps (scratch run); no clean-against-rippled pair on this design outside CI | ss_cold | ripple | schematic | open |
+| SNDR, typical | ≥ 44 dB | 49.3 dB | tt | adc | extracted OTA | met |
+| SNDR, every corner | ≥ 44 dB | 47.2 dB (49.3 tt, 49.9 ss_hot); ff_cold had not finished when this was written | ss_cold | adc | extracted OTA | met at three corners |
+| SNDR loss with supply ripple | ≤ 1.5 dB | 0.29 dB (47.2 dB clean, 46.9 dB with ripple); 0.29 dB ss_hot, 0.27 dB tt | ss_cold | ripple | extracted OTA | met |
 | OTA DC gain over ±0.6 V | ≥ 66 dB | 78.2 dB (layout run) | ss_hot | ota_gain | extracted | met |
 | MDAC1 settling at 40 ns | ≤ 0.2 % | 0.123 % (layout run) | ss_hot | settling | extracted OTA | met |
 | phase margins, MDAC1, SHA, MDAC2, boosters | ≥ 60° | 76.3° booster (layout run); 83.7° MDAC1 | ss_hot | loop | extracted OTA | met |
@@ -39,7 +39,7 @@ The OTA and its CMFB are simulated from their extracted layouts (capacitance onl
 | model against transistors | ≤ 1.5 dB | | | typical | | not built |
 | DNL, INL, missing codes | ±0.5 LSB, ±1 LSB, 0 | | | model | | not built |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | not built |
-| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 46.9 dB (scratch run before the refresh change) | tt | adc | schematic | met there |
+| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 48.0 dB | tt | adc | extracted OTA | met |
 
 The drawn OTA covers 11,759 µm² with 1,260 fF of wiring and the CMFB 1,093 µm² with 75 fF (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS. `signoff/pending` lists every row above that is not met or not built.
 
@@ -49,7 +49,7 @@ Each comparator's four gates sit behind 20 kΩ of res_high_po with 100 fF of MIM
 
 The OTA and its CMFB are drawn (`layout/ota.tcl`, checked by `signoff/ota.toml`), and every bench simulates their extracted netlists with capacitance only. The common-mode loop drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, so a VDDA step leaves the output common mode within about 5 mV. ngspice's devices are silent in transient, so the converter benches first run `.noise` on the SHA and MDAC1 at their corner and add the input-referred result (`noise_uv`, an estimate) at the input as seeded Gaussian steps. Sampling noise is taken as kT/C of the kit capacitors, because the kit's native switch gives negative channel noise in `.noise`.
 
-One whole-converter transient at tt costs about 1500 CPU-seconds on the schematic OTA (adc bench, one thread, with three other runs beside it on 8 cores) and about a third more on the extracted one, against a budget of 8 CPU-minutes. Load time is 78 % of it: 9916 equations and about 500 time points a period, clustered within 2 ns of each phase event, where 27 comparators regenerate and the clock drivers switch. Looser transient tolerances were tried and each changed codes (see the design notes), so the benches keep ngspice's default. A whole CI run is dominated by the eleven converter runs (five adc runs and the clean and rippled records of three ripple runs), which share the 8 cores. A clean-clone run beside other work needed more than 45 minutes for them alone.
+One whole-converter transient at tt costs 3475 CPU-seconds on the extracted OTA in that run, with thirteen ngspice processes on 8 cores, and about 1500 CPU-seconds on the schematic OTA with three runs beside it, against a budget of 8 CPU-minutes. Load time is 78 % of it: 9916 equations and about 500 time points a period, clustered within 2 ns of each phase event, where 27 comparators regenerate and the clock drivers switch. Looser transient tolerances were tried and each changed codes (see the design notes), so the benches keep ngspice's default. A whole CI run is dominated by the eleven converter runs (five adc runs and the clean and rippled records of three ripple runs), which share the 8 cores. In the clean-clone run beside two other simulations they took about 62 minutes of wall time.
 
 The crossing corners outside the locked set (`make crossings`) are recorded in `doc/crossings.rst`.
 
