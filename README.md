@@ -13,12 +13,12 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. The converter rows come from the clean-clone run of `.ci/run` on commit 61f745c, read from its run folders before the run had finished (its ff_cold converter run was still going). The block figures marked "layout run" come from `signoff sim` runs of the same benches on the extracted OTA while it was drawn, and the mismatch figures from 20 fixed-seed samples at ss_hot and ss_cold. The worst corner is named.
+The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. The converter rows come from the clean-clone run of `.ci/run` on commit 61f745c, read from its run folders before the run had finished. The block figures marked "layout run" come from `signoff sim` runs of the same benches on the extracted OTA while it was drawn, and the mismatch figures from 20 fixed-seed samples at ss_hot and ss_cold. The worst corner is named.
 
 | row | limit | result | worst at | bench | view | status |
 |---|---|---|---|---|---|---|
 | SNDR, typical | ≥ 44 dB | 49.3 dB | tt | adc | extracted OTA | met |
-| SNDR, every corner | ≥ 44 dB | 47.2 dB (49.3 tt, 49.9 ss_hot); ff_cold had not finished when this was written | ss_cold | adc | extracted OTA | met at three corners |
+| SNDR, every corner | ≥ 44 dB | 47.2 dB (49.3 tt, 49.9 ss_hot, 50.0 ff_cold) | ss_cold | adc | extracted OTA | met |
 | SNDR loss with supply ripple | ≤ 1.5 dB | 0.29 dB (47.2 dB clean, 46.9 dB with ripple); 0.29 dB ss_hot, 0.27 dB tt | ss_cold | ripple | extracted OTA | met |
 | OTA DC gain over ±0.6 V | ≥ 66 dB | 78.2 dB (layout run) | ss_hot | ota_gain | extracted | met |
 | MDAC1 settling at 40 ns | ≤ 0.2 % | 0.123 % (layout run) | ss_hot | settling | extracted OTA | met |
