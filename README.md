@@ -13,18 +13,18 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. The converter rows come from the clean-clone run of `.ci/run` on commit 61f745c, read from its run folders before the run had finished. The block figures marked "layout run" come from `signoff sim` runs of the same benches on the extracted OTA while it was drawn, and the mismatch figures from 20 fixed-seed samples at ss_hot and ss_cold. The worst corner is named.
+The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. The converter rows come from the clean-clone run of `.ci/run` on commit 61f745c, read from its run folders before the run had finished. Block figures marked "CI run" come from the same run, and the mismatch figures from 20 fixed-seed samples at ss_hot and ss_cold. The worst corner is named.
 
 | row | limit | result | worst at | bench | view | status |
 |---|---|---|---|---|---|---|
 | SNDR, typical | ≥ 44 dB | 49.3 dB | tt | adc | extracted OTA | met |
 | SNDR, every corner | ≥ 44 dB | 47.2 dB (49.3 tt, 49.9 ss_hot, 50.0 ff_cold) | ss_cold | adc | extracted OTA | met |
 | SNDR loss with supply ripple | ≤ 1.5 dB | 0.29 dB (47.2 dB clean, 46.9 dB with ripple); 0.29 dB ss_hot, 0.27 dB tt | ss_cold | ripple | extracted OTA | met |
-| OTA DC gain over ±0.6 V | ≥ 66 dB | 78.2 dB (layout run) | ss_hot | ota_gain | extracted | met |
-| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.123 % (layout run) | ss_hot | settling | extracted OTA | met |
-| phase margins, MDAC1, SHA, MDAC2, boosters | ≥ 60° | 76.3° booster (layout run); 83.7° MDAC1 | ss_hot | loop | extracted OTA | met |
-| phase margins, CMFB and booster CMFB loops | ≥ 50° | 63.7° booster CMFB (layout run); 70.0° CMFB at ss_cold (schematic) | ss_hot | loop | extracted OTA | met |
-| MDAC1 loop crossover | ≥ 32 MHz (48 at tt) | 47.5 MHz (60.1 at tt, layout run) | ss_hot | loop | extracted OTA | met |
+| OTA DC gain over ±0.6 V | ≥ 66 dB | 78.2 dB (CI run) | ss_hot | ota_gain | extracted | met |
+| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.149 % (CI run) | ss_hot | settling | extracted OTA | met |
+| phase margins, MDAC1, SHA, MDAC2, boosters | ≥ 60° | 73.0° booster, 76.3° SHA, 84.5° MDAC1 (CI run) | ff_cold | loop | extracted OTA | met |
+| phase margins, CMFB and booster CMFB loops | ≥ 50° | 59.3° booster CMFB (CI run); 70.0° CMFB at ss_cold (schematic run) | ff_cold | loop | extracted OTA | met |
+| MDAC1 loop crossover | ≥ 32 MHz (48 at tt) | 45.4 MHz (56.9 at tt, CI run) | ss_hot | loop | extracted OTA | met |
 | SHA gain error after power-up | ≤ 0.5 % | 0.098 % (schematic OTA, before the refresh change) | ff_cold | startup | schematic | met |
 | comparator trip error, 20 samples | ±37.5 mV | −35.4 mV | ss_cold | comparator | schematic | met |
 | DAC level against the decision count, 64 patterns | 0 errors | 0 | every corner | dac | schematic | met |
