@@ -42,7 +42,7 @@ sim: netlists logic
 	signoff sim signoff/yanpipe.toml adc --corner tt
 
 unit:
-	tclsh tests/measure.test
+	for test in tests/*.test; do tclsh $$test || exit 1; done
 
 test: netlists logic layout
 	tclsh tests/run.tcl

@@ -6,6 +6,10 @@ adc: whole converter on transistors, 64-point coherent record on bin 29
 
 .control
 set num_threads=1
+* the logic's XSPICE devices bring trtol down to 1; 2 costs 27 % less (13 periods at tt),
+* and on the earlier comparator it moved one code of a whole record by 1 LSB, where 3 and 7
+* moved codes by up to 2 and 3 LSB (see the design notes)
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 

@@ -1,197 +1,187 @@
-comparator trip points on the shared ladder
+comparator trip points in the flash bank, with sub1 on the same taps and the clock generator's strobe driver
+.param period = {1/fclk}
+.param first_period = 1
+.param steps = 7
+.include $ROOT/spice/subadc.spice
+.include $ROOT/spice/flash.spice
 
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 
-* references
+* references, decoupled as in the converter
 vrefp_source refp_source 0 1.1
 vrefn_source refn_source 0 0.5
 rrefp refp_source vrefp 10
 rrefn refn_source vrefn 10
+xdecp vrefp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
+xdecn vrefn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vssa ladder
 
-* strobe lat2, as a clock generator gate drives it
-vlat lat_source 0 pulse(0 {vdd} 2n 0.3n 0.3n {0.5/fclk-1n} {1/fclk})
-rlat lat_source lat 100
-clat lat vssa 40f
+* lat2 from a copy of the clock generator's strobe driver (buf_2, inv_4 and
+* two inv_16 drivers), fed by an edge as its inv_4 predriver gives it; the rest of
+* the clock generator would triple the cost of every sample
+vwait wait_source 0 pulse({vdd} 0 {period / 2} 0.15n 0.15n {period / 2 - 0.15n} {period})
+xwait wait_source vssa vssa vdda vdda strobe_wait sky130_fd_sc_hd__buf_2
+xpre strobe_wait vssa vssa vdda vdda lat2_pre sky130_fd_sc_hd__inv_4
+* the two inv_16 drivers, each as the clock generator draws it: the cell's 16
+* fingers as one device of m = 16, with the cell netlist's diffusion (no areas,
+* the kit's default contact resistance)
+xdrive1p lat2 lat2_pre vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=16 m=16
+xdrive1n lat2 lat2_pre vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.2154 nrs=0.2154 sa=0 sb=0 sd=0 mult=16 m=16
+xdrive2p lat2 lat2_pre vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=16 m=16
+xdrive2n lat2 lat2_pre vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.2154 nrs=0.2154 sa=0 sb=0 sd=0 mult=16 m=16
+cwlat2 lat2 vssa 60f
 
-* signal common mode 5 mV above the ladder midpoint
-vcommon common 0 0.805
+* the common mode sits 20 mV below the ladder midpoint for the first two
+* searches and 20 mV above it for the last two
+verror cm_error 0 pwl(0 -0.02 {(first_period + 2 * steps + 0.5) * period} -0.02 {(first_period + 2 * steps + 0.5) * period + 1n} 0.02)
 
-* flash input near m = 0 through the output impedance of MDAC2
-* the pulses add the 10 mV step of the decision-time run
-vhalf0p half0p common dc 0
-vhalf0n common half0n dc 0
-vstep0p step0p half0p pulse(0 5m {2n+0.75/fclk} 1n 1n {1/fclk} {10/fclk})
-vstep0n half0n step0n pulse(0 5m {2n+0.75/fclk} 1n 1n {1/fclk} {10/fclk})
-rout0p step0p in0p 1.5k
-rout0n step0n in0n 1.5k
-cout0p in0p vssa 500f
-cout0n in0n vssa 500f
+* mdac2's output as the flash sees it at the strobe: 1 kohm of closed-loop
+* output impedance and 0.3 pF of ota drains, cmfb sense caps, Cf(1-beta) and wire
+bflashp flashp_source 0 v = v(tap8) + v(cm_error) + v(target) / 2
+bflashn flashn_source 0 v = v(tap8) + v(cm_error) - v(target) / 2
+rflashp flashp_source res2p 1k
+rflashn flashn_source res2n 1k
+cflashp res2p vssa 300f
+cflashn res2n vssa 300f
+xflash res2p res2n tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lat2
++ d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 d3_8 d3_9 d3_10 d3_11 d3_12 d3_13 d3_14 vdda vssa flash
 
-* flash input near m = 7
-vhalf7p half7p common dc 0
-vhalf7n common half7n dc 0
-vstep7p step7p half7p pulse(0 5m {2n+0.75/fclk} 1n 1n {1/fclk} {10/fclk})
-vstep7n half7n step7n pulse(0 5m {2n+0.75/fclk} 1n 1n {1/fclk} {10/fclk})
-rout7p step7p in7p 1.5k
-rout7n step7n in7n 1.5k
-cout7p in7p vssa 500f
-cout7n in7n vssa 500f
+* sub1 150 mV above its m = +1 threshold, with the same common-mode error,
+* behind the sha's closed-loop output and mdac1's 0.42 pF
+bshap shap_source 0 v = v(tap8) + v(cm_error) + 0.075
+bshan shan_source 0 v = v(tap8) + v(cm_error) - 0.075
+rshap shap_source shap 1k
+rshan shan_source shan 1k
+cshap shap vssa 420f
+cshan shan vssa 420f
+xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 vdda vssa subadc
 
-* SUB1 input, 150 mV above its m = +1 threshold
-vsubp subp_source 0 0.9175
-vsubn subn_source 0 0.6925
-rsubp subp_source subp 1.5k
-rsubn subn_source subn 1.5k
-csubp subp vssa 500f
-csubn subn vssa 500f
+* successive approximation of a unit's trip point, one decision a period.
+* a search takes seven periods: the first sets the flash input to the
+* unit's nominal threshold and the next six step it by 32 mV down to 1 mV
+* against the decision of the strobe before, which reaches 63 mV either side
+* with a 1 mV bracket. searches 0 to 3 take the units at m = 0 (d3_7) and
+* m = 7 (d3_14) at each sign. three more periods put the input 5 mV below,
+* above and below the point that the last search reached, for the m = 7
+* unit's decision time
+vwindow window 0 pulse(0 1 {10n} 0.1n 0.1n 10n {period})
+rwindow window 0 1meg
+bperiod count 0 v = floor((time - 5n) / {period}) - {first_period}
+bsearch search 0 v = v(count) < -0.5 ? -1 : floor((v(count) + 0.5) / {steps})
+bstep stepno 0 v = v(count) - {steps} * v(search)
+bunit unit 0 v = v(search) - 2 * floor((v(search) + 0.5) / 2)
+bnominal nominal 0 v = v(unit) < 0.5 ? 0 : v(tap15) - v(tap1)
+bdecision decision 0 v = v(unit) < 0.5 ? v(d3_7) : v(d3_14)
+bsar 0 target i = v(window) * (v(search) < 0 || v(search) > 4.5 ? 0 :
++ v(search) > 3.5 ? 1n * (v(stepno) < 0.5 ? -0.005 : v(stepno) < 1.5 ? 0.01 : -0.01) / 10.1n :
++ v(stepno) < 0.5 ? 1n * (v(nominal) - v(target)) / 0.5n :
++ 1n * (v(decision) > {vdd / 2} ? -0.032 : 0.032) * pow(2, 1 - v(stepno)) / 10.1n)
+ctarget target 0 1n
+rtarget target 0 1e12
 
-* measured units and the units that share their taps
-xm0 in0p in0n tap8 tap8 lat q0 qb0 vdda vssa comparator
-xp1 in0p in0n tap9 tap7 lat q_p1 qb_p1 vdda vssa comparator
-xn1 in0p in0n tap7 tap9 lat q_n1 qb_n1 vdda vssa comparator
-xsub subp subn tap9 tap7 lat q_sub qb_sub vdda vssa comparator
-xm7 in7p in7n tap15 tap1 lat q7 qb7 vdda vssa comparator
-xn7 in7p in7n tap1 tap15 lat q_n7 qb_n7 vdda vssa comparator
+vperiod period_node 0 {period}
+rperiod period_node 0 1meg
 
-* output loads
-cq0 q0 vssa 10f
-cqb0 qb0 vssa 10f
-cq_p1 q_p1 vssa 10f
-cqb_p1 qb_p1 vssa 10f
-cq_n1 q_n1 vssa 10f
-cqb_n1 qb_n1 vssa 10f
-cq_sub q_sub vssa 10f
-cqb_sub qb_sub vssa 10f
-cq7 q7 vssa 10f
-cqb7 qb7 vssa 10f
-cq_n7 q_n7 vssa 10f
-cqb_n7 qb_n7 vssa 10f
+* klu takes a third off the run time and leaves every trip point the same
+.options klu
 
 .control
 set num_threads=1
-save v(lat) v(q0) v(q7) v(vdda) v(vrefp) v(vrefn)
+save v(lat2) v(res2p) v(res2n) v(nominal) v(cm_error) v(tap8) v(d3_7) v(d3_14) v(vdda)
+let period = @vperiod[dc]
+let half = @vdda[dc] / 2
+let first = 1
+let steps = 7
+* the record ends 20 ns after the last strobe
+let stop = (first + 4 * steps + 3) * period + 20n
+* the default trtol of 7 moved the m = 7 trip by 15 mV at a 0.5 ns step;
+* trtol 1 agrees with a 50 ps step within 0.5 mV at less than half the cost
+option trtol=1
+tran 0.5n $&stop
+rusage trantime
 
-op
-let first = @vlat[pulse][2]
-let period = @vlat[pulse][6]
-let trial_stop = first + 6n
-let vref = v(vrefp) - v(vrefn)
-let nominal7 = 7 * vref / 8
-set first = "$&first"
-set period = "$&period"
-set trial_stop = "$&trial_stop"
-set nominal7 = "$&nominal7"
+let diff = v(res2p) - v(res2n)
+let offset = (v(res2p) + v(res2n)) / 2 - v(tap8)
+let worst = 0
+let k = 0
+foreach unit d3_7 d3_14 d3_7 d3_14
+  let low_side = -10
+  let high_side = 10
+  let s = 0
+  repeat $&steps
+    let after = (first + 1 + k * steps + s) * period - 10n
+    meas tran strobe_at when v(lat2)=0.4 rise=1 td=$&after
+    let before = strobe_at - 0.05n
+    let settled = strobe_at + 5n
+    meas tran input find diff at=$&before
+    meas tran decided find v($unit) at=$&settled
+    if decided gt half
+      if input lt high_side
+        let high_side = input
+      end
+    else
+      if input gt low_side
+        let low_side = input
+      end
+    end
+    let s = s + 1
+  end
+  if low_side lt -5 or high_side gt 5
+    echo "error: search $&k on $unit never crossed its trip point"
+    quit 1
+  end
+  let after = (first + 1 + k * steps) * period - 10n
+  meas tran strobe_at when v(lat2)=0.4 rise=1 td=$&after
+  let before = strobe_at - 0.05n
+  meas tran threshold find v(nominal) at=$&before
+  meas tran applied find offset at=$&before
+  let error = 1000 * ((low_side + high_side) / 2 - threshold)
+  let bracket = 1000 * (high_side - low_side)
+  let applied_mv = 1000 * applied
+  echo "search $&k, $unit at $&applied_mv mV of common-mode error: trip error $&error mV within $&bracket mV"
+  if abs(error) gt abs(worst)
+    let worst = error
+  end
+  if k = 0
+    let offset_m0_low_mv = error
+  end
+  if k = 1
+    let offset_m7_low_mv = error
+  end
+  if k = 2
+    let offset_m0_high_mv = error
+  end
+  if k = 3
+    let offset_m7_high_mv = error
+  end
 
-* bisection over a 256 mV window, one strobe per trial
-* the first two trials stop the deck when a unit does not flip inside the window
-let lo0 = -0.128
-let hi0 = 0.128
-let lo7 = nominal7 - 0.128
-let hi7 = nominal7 + 0.128
-set lo0 = "$&lo0"
-set hi0 = "$&hi0"
-set lo7 = "$&lo7"
-set hi7 = "$&hi7"
-set trial = 0
-repeat 13
-  if $trial = 0
-    set try0 = "$lo0"
-    set try7 = "$lo7"
-  else
-    if $trial = 1
-      set try0 = "$hi0"
-      set try7 = "$hi7"
-    else
-      let mid0 = ($lo0 + $hi0) / 2
-      let mid7 = ($lo7 + $hi7) / 2
-      set try0 = "$&mid0"
-      set try7 = "$&mid7"
-    end
-  end
-  let half0 = $try0 / 2
-  let half7 = $try7 / 2
-  alter @vhalf0p[dc] = $&half0
-  alter @vhalf0n[dc] = $&half0
-  alter @vhalf7p[dc] = $&half7
-  alter @vhalf7n[dc] = $&half7
-  tran 50p $trial_stop
-  let last = length(time) - 1
-  let high = v(vdda)[last] / 2
-  let up0 = v(q0)[last] gt high
-  let up7 = v(q7)[last] gt high
-  if $trial = 0
-    if up0 or up7
-      echo "error: a unit is high at the bottom of its search window"
-      quit 1
-    end
-  end
-  if $trial = 1
-    if not (up0 and up7)
-      echo "error: a unit is low at the top of its search window"
-      quit 1
-    end
-  end
-  if $trial gt 1
-    if up0
-      set hi0 = "$try0"
-    else
-      set lo0 = "$try0"
-    end
-    if up7
-      set hi7 = "$try7"
-    else
-      set lo7 = "$try7"
-    end
-  end
-  destroy all
-  let trial = $trial + 1
-  set trial = "$&trial"
+  let k = k + 1
 end
 
-let trip0 = ($lo0 + $hi0) / 2
-let trip7 = ($lo7 + $hi7) / 2
-let offset0 = 1000 * trip0
-let offset7 = 1000 * (trip7 - $nominal7)
-set trip0 = "$&trip0"
-set trip7 = "$&trip7"
-
-* decision time, 5 mV below, above and below each trip point on three strobes
-let half0 = ($trip0 - 0.005) / 2
-let half7 = ($trip7 - 0.005) / 2
-alter @vhalf0p[dc] = $&half0
-alter @vhalf0n[dc] = $&half0
-alter @vhalf7p[dc] = $&half7
-alter @vhalf7n[dc] = $&half7
-let stop = $first + 2 * $period + 3n
-tran 50p $&stop
-let high = v(vdda)[0] / 2
-let strobe2 = $first + $period
-let strobe3 = $first + 2 * $period
-meas tran rise0 trig v(lat) val=$&high rise=2 targ v(q0) val=$&high rise=1 td=$&strobe2
-meas tran fall0 trig v(lat) val=$&high rise=3 targ v(q0) val=$&high fall=1 td=$&strobe3
-meas tran rise7 trig v(lat) val=$&high rise=2 targ v(q7) val=$&high rise=1 td=$&strobe2
-meas tran fall7 trig v(lat) val=$&high rise=3 targ v(q7) val=$&high fall=1 td=$&strobe3
-
-* both units must hold their decision until the next strobe
-let hold_start = strobe2 + 5n
-let hold_stop = strobe3
-meas tran hold0 min v(q0) from=$&hold_start to=$&hold_stop
-meas tran hold7 min v(q7) from=$&hold_start to=$&hold_stop
-if hold0 lt 0.8 * v(vdda)[0] or hold7 lt 0.8 * v(vdda)[0]
-  echo "error: a decision was lost before the next strobe"
+* decision time of the m = 7 unit 5 mV above and below its trip point, and
+* the decision held to the next strobe
+let rising = (first + 1 + 4 * steps + 1) * period - 10n
+let falling = rising + period
+meas tran rise_time trig v(lat2) val=$&half rise=1 td=$&rising targ v(d3_14) val=$&half rise=1 td=$&rising
+meas tran fall_time trig v(lat2) val=$&half rise=1 td=$&falling targ v(d3_14) val=$&half fall=1 td=$&falling
+let hold_start = rising + 20n
+let hold_stop = falling + 5n
+meas tran hold min v(d3_14) from=$&hold_start to=$&hold_stop
+if hold lt 1.6 * half
+  echo "error: d3_14 lost its decision before the next strobe"
   quit 1
 end
-
-let decision = 1e9 * max(max(rise0, fall0), max(rise7, fall7))
-let worst = offset0
-if abs(offset7) gt abs(offset0)
-  let worst = offset7
+let slowest = rise_time
+if fall_time gt slowest
+  let slowest = fall_time
 end
-echo "offset_m0_mv = $&offset0"
-echo "offset_m7_mv = $&offset7"
+let decision_ns = 1e9 * slowest
+echo "offset_m0_low_mv = $&offset_m0_low_mv"
+echo "offset_m0_high_mv = $&offset_m0_high_mv"
+echo "offset_m7_low_mv = $&offset_m7_low_mv"
+echo "offset_m7_high_mv = $&offset_m7_high_mv"
 echo "offset_mv = $&worst"
-echo "decision_ns = $&decision"
+echo "decision_ns = $&decision_ns"
 .endc
 .end

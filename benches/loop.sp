@@ -1,4 +1,6 @@
 OTA loop gains in the amplify phase of the SHA, MDAC1 and MDAC2
+.include $ROOT/spice/subadc.spice
+.include $ROOT/spice/flash.spice
 
 vdda vdda 0 {vdd}
 vssa vssa 0 0
@@ -17,6 +19,10 @@ vvcm vcm_src 0 0.8
 rvcm vcm_src vcm 10
 vvcmi vcmi_src 0 1.0
 rvcmi vcmi_src vcmi 10
+
+* the ladder, for the comparators that load each stage; lo holds every strobe
+* low, which is where the comparators sit while their stage amplifies
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vssa ladder
 
 * static clocks: hi and lo close or open a tgate
 vhi hi_src 0 {vdd}
@@ -64,7 +70,7 @@ xsc3p_sha tsp_sha bs3p_sha sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 xss3p_sha bs3p_sha yp_sha hi lo vdda vssa tgate
 xsr3p_sha bs3p_sha vcm lo hi vdda vssa tgate
 xsstp_sha tsp_sha vcmi hi lo vdda vssa tgate
-xcmpp_sha yp_sha vssa sky130_fd_pr__cap_mim_m3_1 W=5.29 L=5.29 MF=1 m=1
+xsub_sha yp_sha yn_sha tap3 tap5 tap7 tap9 tap11 tap13 lo dsha0 dsha1 dsha2 dsha3 dsha4 dsha5 vdda vssa subadc
 xsc0n_sha tsn_sha bs0n_sha sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 xss0n_sha bs0n_sha yn_sha hi lo vdda vssa tgate
 xsr0n_sha bs0n_sha vcm lo hi vdda vssa tgate
@@ -78,7 +84,6 @@ xsc3n_sha tsn_sha bs3n_sha sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 xss3n_sha bs3n_sha yn_sha hi lo vdda vssa tgate
 xsr3n_sha bs3n_sha vcm lo hi vdda vssa tgate
 xsstn_sha tsn_sha vcmi hi lo vdda vssa tgate
-xcmpn_sha yn_sha vssa sky130_fd_pr__cap_mim_m3_1 W=5.29 L=5.29 MF=1 m=1
 
 * mdac1 amplifying: cf and three dac units per side
 xota_m1 tp_m1 tn_m1 op_m1 on_m1 cmc_m1 ib_m1 vcmref_m1 bno1_m1 bno2_m1 pcg1_m1 pcg2_m1 bpo1_m1 bpo2_m1 ncg1_m1 ncg2_m1 bnco_m1 bnci_m1 bpco_m1 bpci_m1 vdda vssa ota
@@ -148,7 +153,7 @@ xsc3p_m1 tsp_m1 bs3p_m1 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 xss3p_m1 bs3p_m1 yp_m1 hi lo vdda vssa tgate
 xsr3p_m1 bs3p_m1 vcm lo hi vdda vssa tgate
 xsstp_m1 tsp_m1 vcmi hi lo vdda vssa tgate
-xcmpp_m1 yp_m1 vssa sky130_fd_pr__cap_mim_m3_1 W=5.29 L=5.29 MF=1 m=1
+xsub_m1 yp_m1 yn_m1 tap3 tap5 tap7 tap9 tap11 tap13 lo dm1_0 dm1_1 dm1_2 dm1_3 dm1_4 dm1_5 vdda vssa subadc
 xsc0n_m1 tsn_m1 bs0n_m1 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 xss0n_m1 bs0n_m1 yn_m1 hi lo vdda vssa tgate
 xsr0n_m1 bs0n_m1 vcm lo hi vdda vssa tgate
@@ -162,7 +167,6 @@ xsc3n_m1 tsn_m1 bs3n_m1 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 xss3n_m1 bs3n_m1 yn_m1 hi lo vdda vssa tgate
 xsr3n_m1 bs3n_m1 vcm lo hi vdda vssa tgate
 xsstn_m1 tsn_m1 vcmi hi lo vdda vssa tgate
-xcmpn_m1 yn_m1 vssa sky130_fd_pr__cap_mim_m3_1 W=5.29 L=5.29 MF=1 m=1
 
 * mdac2 amplifying: cf and three dac units per side
 xota_m2 tp_m2 tn_m2 op_m2 on_m2 cmc_m2 ib_m2 vcmref_m2 bn1_m2 bn2_m2 bn1_m2 bn2_m2 bp1_m2 bp2_m2 bp1_m2 bp2_m2 bnc_m2 bnc_m2 bpc_m2 bpc_m2 vdda vssa ota
@@ -207,8 +211,8 @@ xsd2n_m2 bd2n_m2 vrefp hi lo vdda vssa tgate
 xsx2n_m2 bd2n_m2 vcm lo hi vdda vssa tgate
 xstn_m2 tp_m2 vcmi lo hi vdda vssa tgate
 * load: fifteen flash comparators
-xcmpp_m2 yp_m2 vssa sky130_fd_pr__cap_mim_m3_1 W=8.47 L=8.47 MF=1 m=1
-xcmpn_m2 yn_m2 vssa sky130_fd_pr__cap_mim_m3_1 W=8.47 L=8.47 MF=1 m=1
+xflash_m2 yp_m2 yn_m2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lo
++ dm2_0 dm2_1 dm2_2 dm2_3 dm2_4 dm2_5 dm2_6 dm2_7 dm2_8 dm2_9 dm2_10 dm2_11 dm2_12 dm2_13 dm2_14 vdda vssa flash
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ noise: sha and mdac1 in their static phases, sampled noise referred to the conve
 
 * resistor probes: the comparator gate filter and the clock generator delay
 irgate 0 rgate dc 1u ac 1
-xrgate rgate 0 0 sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
+xrgate rgate 0 0 sky130_fd_pr__res_high_po W=0.35 L=100 mult=1 m=1
 irclk 0 rclk dc 1u ac 1
 xrclk rclk 0 0 sky130_fd_pr__res_high_po W=0.35 L=26 mult=1 m=1
 

@@ -61,6 +61,10 @@ vperiod period_node 0 {period}
 rperiod period_node 0 1meg
 
 .save v(ph1) v(ph1e) v(res1p) v(res1n) v(shap) v(shan) v(vcm) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5)
++ v(lat1) v(xsub2.x0.ginp) v(xsub2.x0.ginn)
+
+* klu takes a third off the run time with the same figures
+.options klu
 
 .control
 set num_threads=1
@@ -90,14 +94,35 @@ meas tran vocm_n find v(res1n) at=$&atend
 meas tran vcm_pin find v(vcm) at=$&atend
 meas tran decision find v(d1_5) at=$&atend
 
+* sub2's gates against the residue just before each strobe from the third period on
+let gate_lag = v(xsub2.x0.ginp) - v(xsub2.x0.ginn) - residue
+let worst_lag = 0
+let strobe_at = 0
+let after = 2 * period
+while after lt stop - period
+  meas tran strobe_at when v(lat1)=0.4 rise=1 td=$&after
+  if strobe_at lt after
+    echo "error: no strobe after $&after s"
+    quit 1
+  end
+  let before = strobe_at - 0.05n
+  meas tran lag find gate_lag at=$&before
+  if abs(lag) gt worst_lag
+    let worst_lag = abs(lag)
+  end
+  let after = strobe_at + period / 2
+end
+
 let length_ns = (amplify_end - amplify_start) * 1e9
 let error_pct = 100 * abs(residue40 - residue_final) / abs(residue_final)
 let ocm_error_mv = 1000 * ((vocm + vocm_n) / 2 - vcm_pin)
 let decided = decision / supply
+let gate_lag_mv = 1000 * worst_lag
 echo "error_pct = $&error_pct"
 echo "residue_final_v = $&residue_final"
 echo "amplify_ns = $&length_ns"
 echo "ocm_error_mv = $&ocm_error_mv"
 echo "top_decision = $&decided"
+echo "gate_lag_mv = $&gate_lag_mv"
 .endc
 .end

@@ -53,6 +53,9 @@ vperiod period_node 0 {period}
 rperiod period_node 0 1meg
 .save v(shap) v(shan) v(vinp) v(vinn) v(clk)
 
+* klu takes a third off the run time with the same figures
+.options klu
+
 .control
 set num_threads=1
 let period = @vperiod[dc]

@@ -33,14 +33,6 @@ C {sky130_stdcells/inv_4.sym} 0 600 0 0 {name=x15 VGND=vssa VNB=vssa VPB=vdda VP
 C {lab_pin.sym} -40 600 0 0 {name=l14 lab=ph1_early}
 C {lab_pin.sym} 40 600 0 1 {name=l15 lab=ph1_early_n}
 T {predrives early phase and strobe} -40 625 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_12.sym} 0 700 0 0 {name=x16 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 700 0 0 {name=l16 lab=ph1_early_n}
-C {lab_pin.sym} 40 700 0 1 {name=l17 lab=ph1e}
-T {top-plate switches, 0.2 ns edge} -40 725 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_12.sym} 0 800 0 0 {name=x17 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 800 0 0 {name=l18 lab=ph1_early}
-C {lab_pin.sym} 40 800 0 1 {name=l19 lab=ph1eb}
-T {top-plate switches, 0.2 ns edge} -40 825 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 0 1000 0 0 {name=x19 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1000 0 0 {name=l22 lab=ph1_lead}
 C {lab_pin.sym} 40 1000 0 1 {name=l23 lab=ph1_main}
@@ -49,14 +41,6 @@ C {sky130_stdcells/inv_4.sym} 0 1100 0 0 {name=x100 VGND=vssa VNB=vssa VPB=vdda 
 C {lab_pin.sym} -40 1100 0 0 {name=l24 lab=ph1_main}
 C {lab_pin.sym} 40 1100 0 1 {name=l25 lab=ph1_main_n}
 T {predriver} -40 1125 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 400 0 0 0 {name=x101 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 0 0 0 {name=l26 lab=ph1_main_n}
-C {lab_pin.sym} 440 0 0 1 {name=l27 lab=ph1}
-T {one: 32 switches, about 0.5 ns edges} 360 25 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 400 400 0 0 {name=x105 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 400 0 0 {name=l34 lab=ph1_main}
-C {lab_pin.sym} 440 400 0 1 {name=l35 lab=ph1b}
-T {one: lighter pmos gate load} 360 425 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_2.sym} 400 700 0 0 {name=x21 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 680 0 0 {name=l40 lab=clk_b}
 C {lab_pin.sym} 340 720 0 0 {name=l41 lab=ph1}
@@ -78,14 +62,6 @@ C {sky130_stdcells/inv_4.sym} 400 1100 0 0 {name=x25 VGND=vssa VNB=vssa VPB=vdda
 C {lab_pin.sym} 360 1100 0 0 {name=l49 lab=ph2_early}
 C {lab_pin.sym} 440 1100 0 1 {name=l50 lab=ph2_early_n}
 T {predrives early phase and strobe} 360 1125 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_12.sym} 800 0 0 0 {name=x26 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 0 0 0 {name=l51 lab=ph2_early_n}
-C {lab_pin.sym} 840 0 0 1 {name=l52 lab=ph2e}
-T {top-plate switches, 0.2 ns edge} 760 25 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_12.sym} 800 100 0 0 {name=x27 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 100 0 0 {name=l53 lab=ph2_early}
-C {lab_pin.sym} 840 100 0 1 {name=l54 lab=ph2eb}
-T {top-plate switches, 0.2 ns edge} 760 125 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 800 300 0 0 {name=x29 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 760 300 0 0 {name=l57 lab=ph2_lead}
 C {lab_pin.sym} 840 300 0 1 {name=l58 lab=ph2_main}
@@ -94,34 +70,14 @@ C {sky130_stdcells/inv_4.sym} 800 400 0 0 {name=x200 VGND=vssa VNB=vssa VPB=vdda
 C {lab_pin.sym} 760 400 0 0 {name=l59 lab=ph2_main}
 C {lab_pin.sym} 840 400 0 1 {name=l60 lab=ph2_main_n}
 T {predriver} 760 425 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 500 0 0 {name=x201 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 500 0 0 {name=l61 lab=ph2_main_n}
-C {lab_pin.sym} 840 500 0 1 {name=l62 lab=ph2}
-T {one: 32 switches, about 0.5 ns edges} 760 525 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 800 900 0 0 {name=x205 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 900 0 0 {name=l69 lab=ph2_main}
-C {lab_pin.sym} 840 900 0 1 {name=l70 lab=ph2b}
-T {one: lighter pmos gate load} 760 925 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_4.sym} 1200 0 0 0 {name=x31 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 0 0 0 {name=l75 lab=ph1_strobe_wait}
 C {lab_pin.sym} 1240 0 0 1 {name=l76 lab=lat1_pre}
 T {predriver} 1160 25 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_12.sym} 1200 100 0 0 {name=x32 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 100 0 0 {name=l77 lab=lat1_pre}
-C {lab_pin.sym} 1240 100 0 1 {name=l78 lab=lat1}
-T {six comparators, 0.2 ns rise} 1160 125 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_4.sym} 1200 200 0 0 {name=x41 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 200 0 0 {name=l79 lab=ph2_strobe_wait}
 C {lab_pin.sym} 1240 200 0 1 {name=l80 lab=lat2_pre}
 T {predriver} 1160 225 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 1200 300 0 0 {name=x42 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 300 0 0 {name=l81 lab=lat2_pre}
-C {lab_pin.sym} 1240 300 0 1 {name=l82 lab=lat2}
-T {two: 21 comparators} 1160 325 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_16.sym} 1200 400 0 0 {name=x43 VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 400 0 0 {name=l83 lab=lat2_pre}
-C {lab_pin.sym} 1240 400 0 1 {name=l84 lab=lat2}
-T {parallel copy} 1160 425 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=clk}
 C {opin.sym} -300 -80 0 0 {name=p2 lab=ph1}
 C {opin.sym} -300 -60 0 0 {name=p3 lab=ph1b}
@@ -175,3 +131,146 @@ C {lab_pin.sym} 2400 430 0 1 {name=lx28cb lab=vssa}
 C {sky130_stdcells/buf_2.sym} 2700 300 0 0 {name=x28b VGND=vssa VNB=vssa VPB=vdda VPWR=vdda prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2660 300 0 0 {name=lx28ba lab=ph2_ramp}
 C {lab_pin.sym} 2740 300 0 1 {name=lx28bb lab=ph2_late}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5000 0 0 0 {name=Mx16p L=0.15 W=1 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {top-plate switches, 0.2 ns edge; the kit inv_12: 12 fingers as one device of m = 12, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 5040 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5020 30 0 1 {name=lx16p0 lab=ph1e}
+C {lab_pin.sym} 4980 0 0 0 {name=lx16p1 lab=ph1_early_n}
+C {lab_pin.sym} 5020 -30 0 1 {name=lx16p2 lab=vdda}
+C {lab_pin.sym} 5020 0 0 1 {name=lx16p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 200 0 0 {name=Mx16n L=0.15 W=0.65 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 170 0 1 {name=lx16n0 lab=ph1e}
+C {lab_pin.sym} 4980 200 0 0 {name=lx16n1 lab=ph1_early_n}
+C {lab_pin.sym} 5020 230 0 1 {name=lx16n2 lab=vssa}
+C {lab_pin.sym} 5020 200 0 1 {name=lx16n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5600 0 0 0 {name=Mx17p L=0.15 W=1 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {top-plate switches, 0.2 ns edge; the kit inv_12: 12 fingers as one device of m = 12, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 5640 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5620 30 0 1 {name=lx17p0 lab=ph1eb}
+C {lab_pin.sym} 5580 0 0 0 {name=lx17p1 lab=ph1_early}
+C {lab_pin.sym} 5620 -30 0 1 {name=lx17p2 lab=vdda}
+C {lab_pin.sym} 5620 0 0 1 {name=lx17p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 200 0 0 {name=Mx17n L=0.15 W=0.65 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 170 0 1 {name=lx17n0 lab=ph1eb}
+C {lab_pin.sym} 5580 200 0 0 {name=lx17n1 lab=ph1_early}
+C {lab_pin.sym} 5620 230 0 1 {name=lx17n2 lab=vssa}
+C {lab_pin.sym} 5620 200 0 1 {name=lx17n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6200 0 0 0 {name=Mx101p L=0.15 W=1 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {one: 32 switches, about 0.5 ns edges; the kit inv_16: 16 fingers as one device of m = 16, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 6240 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6220 30 0 1 {name=lx101p0 lab=ph1}
+C {lab_pin.sym} 6180 0 0 0 {name=lx101p1 lab=ph1_main_n}
+C {lab_pin.sym} 6220 -30 0 1 {name=lx101p2 lab=vdda}
+C {lab_pin.sym} 6220 0 0 1 {name=lx101p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 200 0 0 {name=Mx101n L=0.15 W=0.65 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6220 170 0 1 {name=lx101n0 lab=ph1}
+C {lab_pin.sym} 6180 200 0 0 {name=lx101n1 lab=ph1_main_n}
+C {lab_pin.sym} 6220 230 0 1 {name=lx101n2 lab=vssa}
+C {lab_pin.sym} 6220 200 0 1 {name=lx101n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6800 0 0 0 {name=Mx105p L=0.15 W=1 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {one: lighter pmos gate load; the kit inv_16: 16 fingers as one device of m = 16, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 6840 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6820 30 0 1 {name=lx105p0 lab=ph1b}
+C {lab_pin.sym} 6780 0 0 0 {name=lx105p1 lab=ph1_main}
+C {lab_pin.sym} 6820 -30 0 1 {name=lx105p2 lab=vdda}
+C {lab_pin.sym} 6820 0 0 1 {name=lx105p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 200 0 0 {name=Mx105n L=0.15 W=0.65 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6820 170 0 1 {name=lx105n0 lab=ph1b}
+C {lab_pin.sym} 6780 200 0 0 {name=lx105n1 lab=ph1_main}
+C {lab_pin.sym} 6820 230 0 1 {name=lx105n2 lab=vssa}
+C {lab_pin.sym} 6820 200 0 1 {name=lx105n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 7400 0 0 0 {name=Mx26p L=0.15 W=1 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {top-plate switches, 0.2 ns edge; the kit inv_12: 12 fingers as one device of m = 12, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 7440 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7420 30 0 1 {name=lx26p0 lab=ph2e}
+C {lab_pin.sym} 7380 0 0 0 {name=lx26p1 lab=ph2_early_n}
+C {lab_pin.sym} 7420 -30 0 1 {name=lx26p2 lab=vdda}
+C {lab_pin.sym} 7420 0 0 1 {name=lx26p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 7400 200 0 0 {name=Mx26n L=0.15 W=0.65 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7420 170 0 1 {name=lx26n0 lab=ph2e}
+C {lab_pin.sym} 7380 200 0 0 {name=lx26n1 lab=ph2_early_n}
+C {lab_pin.sym} 7420 230 0 1 {name=lx26n2 lab=vssa}
+C {lab_pin.sym} 7420 200 0 1 {name=lx26n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 8000 0 0 0 {name=Mx27p L=0.15 W=1 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {top-plate switches, 0.2 ns edge; the kit inv_12: 12 fingers as one device of m = 12, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 8040 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8020 30 0 1 {name=lx27p0 lab=ph2eb}
+C {lab_pin.sym} 7980 0 0 0 {name=lx27p1 lab=ph2_early}
+C {lab_pin.sym} 8020 -30 0 1 {name=lx27p2 lab=vdda}
+C {lab_pin.sym} 8020 0 0 1 {name=lx27p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 200 0 0 {name=Mx27n L=0.15 W=0.65 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 170 0 1 {name=lx27n0 lab=ph2eb}
+C {lab_pin.sym} 7980 200 0 0 {name=lx27n1 lab=ph2_early}
+C {lab_pin.sym} 8020 230 0 1 {name=lx27n2 lab=vssa}
+C {lab_pin.sym} 8020 200 0 1 {name=lx27n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 8600 0 0 0 {name=Mx201p L=0.15 W=1 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {one: 32 switches, about 0.5 ns edges; the kit inv_16: 16 fingers as one device of m = 16, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 8640 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8620 30 0 1 {name=lx201p0 lab=ph2}
+C {lab_pin.sym} 8580 0 0 0 {name=lx201p1 lab=ph2_main_n}
+C {lab_pin.sym} 8620 -30 0 1 {name=lx201p2 lab=vdda}
+C {lab_pin.sym} 8620 0 0 1 {name=lx201p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 8600 200 0 0 {name=Mx201n L=0.15 W=0.65 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8620 170 0 1 {name=lx201n0 lab=ph2}
+C {lab_pin.sym} 8580 200 0 0 {name=lx201n1 lab=ph2_main_n}
+C {lab_pin.sym} 8620 230 0 1 {name=lx201n2 lab=vssa}
+C {lab_pin.sym} 8620 200 0 1 {name=lx201n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 9200 0 0 0 {name=Mx205p L=0.15 W=1 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {one: lighter pmos gate load; the kit inv_16: 16 fingers as one device of m = 16, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 9240 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9220 30 0 1 {name=lx205p0 lab=ph2b}
+C {lab_pin.sym} 9180 0 0 0 {name=lx205p1 lab=ph2_main}
+C {lab_pin.sym} 9220 -30 0 1 {name=lx205p2 lab=vdda}
+C {lab_pin.sym} 9220 0 0 1 {name=lx205p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 9200 200 0 0 {name=Mx205n L=0.15 W=0.65 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9220 170 0 1 {name=lx205n0 lab=ph2b}
+C {lab_pin.sym} 9180 200 0 0 {name=lx205n1 lab=ph2_main}
+C {lab_pin.sym} 9220 230 0 1 {name=lx205n2 lab=vssa}
+C {lab_pin.sym} 9220 200 0 1 {name=lx205n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 9800 0 0 0 {name=Mx32p L=0.15 W=1 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {six comparators, 0.2 ns rise; the kit inv_12: 12 fingers as one device of m = 12, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 9840 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9820 30 0 1 {name=lx32p0 lab=lat1}
+C {lab_pin.sym} 9780 0 0 0 {name=lx32p1 lab=lat1_pre}
+C {lab_pin.sym} 9820 -30 0 1 {name=lx32p2 lab=vdda}
+C {lab_pin.sym} 9820 0 0 1 {name=lx32p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 9800 200 0 0 {name=Mx32n L=0.15 W=0.65 nf=1 mult=12
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9820 170 0 1 {name=lx32n0 lab=lat1}
+C {lab_pin.sym} 9780 200 0 0 {name=lx32n1 lab=lat1_pre}
+C {lab_pin.sym} 9820 230 0 1 {name=lx32n2 lab=vssa}
+C {lab_pin.sym} 9820 200 0 1 {name=lx32n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 10400 0 0 0 {name=Mx42p L=0.15 W=1 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {two: 21 comparators; the kit inv_16: 16 fingers as one device of m = 16, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 10440 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10420 30 0 1 {name=lx42p0 lab=lat2}
+C {lab_pin.sym} 10380 0 0 0 {name=lx42p1 lab=lat2_pre}
+C {lab_pin.sym} 10420 -30 0 1 {name=lx42p2 lab=vdda}
+C {lab_pin.sym} 10420 0 0 1 {name=lx42p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 200 0 0 {name=Mx42n L=0.15 W=0.65 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10420 170 0 1 {name=lx42n0 lab=lat2}
+C {lab_pin.sym} 10380 200 0 0 {name=lx42n1 lab=lat2_pre}
+C {lab_pin.sym} 10420 230 0 1 {name=lx42n2 lab=vssa}
+C {lab_pin.sym} 10420 200 0 1 {name=lx42n3 lab=vssa}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 11000 0 0 0 {name=Mx43p L=0.15 W=1 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {parallel copy; the kit inv_16: 16 fingers as one device of m = 16, with the cell netlist's diffusion (no areas, the kit's default contact resistance)} 11040 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 11020 30 0 1 {name=lx43p0 lab=lat2}
+C {lab_pin.sym} 10980 0 0 0 {name=lx43p1 lab=lat2_pre}
+C {lab_pin.sym} 11020 -30 0 1 {name=lx43p2 lab=vdda}
+C {lab_pin.sym} 11020 0 0 1 {name=lx43p3 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 11000 200 0 0 {name=Mx43n L=0.15 W=0.65 nf=1 mult=16
+ad=0 as=0 pd=0 ps=0 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 11020 170 0 1 {name=lx43n0 lab=lat2}
+C {lab_pin.sym} 10980 200 0 0 {name=lx43n1 lab=lat2_pre}
+C {lab_pin.sym} 11020 230 0 1 {name=lx43n2 lab=vssa}
+C {lab_pin.sym} 11020 200 0 1 {name=lx43n3 lab=vssa}

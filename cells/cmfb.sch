@@ -110,16 +110,16 @@ C {lab_pin.sym} 480 600 0 0 {name=l46 lab=ph2b}
 C {lab_pin.sym} 520 630 0 1 {name=l47 lab=outp}
 C {lab_pin.sym} 520 600 0 1 {name=l48 lab=vdda}
 T {share with sense} 560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 600 0 0 {name=MN6 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MN6 L=0.18 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l49 lab=rc1}
 C {lab_pin.sym} 980 600 0 0 {name=l50 lab=ph2}
 C {lab_pin.sym} 1020 630 0 1 {name=l51 lab=cmc}
 C {lab_pin.sym} 1020 600 0 1 {name=l52 lab=vssa}
-T {minimum: charge injection sets the cm error} 1060 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MP6 L=0.35 W=0.42 nf=1 mult=1
+T {lvt, short: less channel charge on cmc; 0.18 keeps the m2 stubs apart} 1060 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MP6 L=0.35 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1520 570 0 1 {name=l53 lab=rc1}
 C {lab_pin.sym} 1480 600 0 0 {name=l54 lab=ph2b}
 C {lab_pin.sym} 1520 630 0 1 {name=l55 lab=cmc}
 C {lab_pin.sym} 1520 600 0 1 {name=l56 lab=vdda}
-T {share with sense} 1560 530 0 0 0.2 0.2 {}
+T {share with sense; twice the width to take back part of the nmos charge} 1560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 600 0 0 {name=MN7 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,16 +146,16 @@ C {lab_pin.sym} 2480 600 0 0 {name=l62 lab=ph2b}
 C {lab_pin.sym} 2520 630 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 2520 600 0 1 {name=l64 lab=vdda}
 T {share with sense} 2560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 900 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN8 L=0.18 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l65 lab=rc2}
 C {lab_pin.sym} -20 900 0 0 {name=l66 lab=ph2}
 C {lab_pin.sym} 20 930 0 1 {name=l67 lab=cmc}
 C {lab_pin.sym} 20 900 0 1 {name=l68 lab=vssa}
-T {minimum: charge injection sets the cm error} 60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 900 0 0 {name=MP8 L=0.35 W=0.42 nf=1 mult=1
+T {lvt, short: less channel charge on cmc; 0.18 keeps the m2 stubs apart} 60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 900 0 0 {name=MP8 L=0.35 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 520 870 0 1 {name=l69 lab=rc2}
 C {lab_pin.sym} 480 900 0 0 {name=l70 lab=ph2b}
 C {lab_pin.sym} 520 930 0 1 {name=l71 lab=cmc}
 C {lab_pin.sym} 520 900 0 1 {name=l72 lab=vdda}
-T {share with sense} 560 830 0 0 0.2 0.2 {}
+T {share with sense; twice the width to take back part of the nmos charge} 560 830 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=outp}
 C {ipin.sym} -400 -400 0 0 {name=p2 lab=outn}
 C {opin.sym} -400 -380 0 0 {name=p3 lab=cmc}

@@ -587,7 +587,7 @@ C {lab_pin.sym} -20 3300 0 0 {name=l258 lab=bpc_o}
 C {lab_pin.sym} 20 3330 0 1 {name=l259 lab=bpc_o}
 C {lab_pin.sym} 20 3300 0 1 {name=l260 lab=vdda}
 T {control diode} 60 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 3300 0 0 {name=MV1 L=1 W=15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 3300 0 0 {name=MV1 L=1 W=45 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -595,8 +595,8 @@ C {lab_pin.sym} 520 3270 0 1 {name=l261 lab=vdda}
 C {lab_pin.sym} 480 3300 0 0 {name=l262 lab=ibias}
 C {lab_pin.sym} 520 3330 0 1 {name=l263 lab=vcmref}
 C {lab_pin.sym} 520 3300 0 1 {name=l264 lab=vdda}
-T {10 ua} 560 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3300 0 0 {name=MV2 L=0.3 W=1.6 nf=1 mult=1
+T {30 ua, three fingers of the mirror} 560 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3300 0 0 {name=MV2 L=0.3 W=4.8 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -604,8 +604,8 @@ C {lab_pin.sym} 1020 3270 0 1 {name=l265 lab=vcmref}
 C {lab_pin.sym} 980 3300 0 0 {name=l266 lab=ncas_level}
 C {lab_pin.sym} 1020 3330 0 1 {name=l267 lab=zv}
 C {lab_pin.sym} 1020 3300 0 1 {name=l268 lab=vssa}
-T {sink cascode replica, 1/12.4} 1060 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3300 0 0 {name=MV3 L=1 W=5 nf=1 mult=1
+T {sink cascode replica, three fingers} 1060 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3300 0 0 {name=MV3 L=1 W=15.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -613,7 +613,7 @@ C {lab_pin.sym} 1520 3270 0 1 {name=l269 lab=zv}
 C {lab_pin.sym} 1480 3300 0 0 {name=l270 lab=vcmref}
 C {lab_pin.sym} 1520 3330 0 1 {name=l271 lab=vssa}
 C {lab_pin.sym} 1520 3300 0 1 {name=l272 lab=vssa}
-T {sink replica, 1/12.4} 1560 3230 0 0 0.2 0.2 {}
+T {sink replica: the sink finger, 1/4 of its fingers} 1560 3230 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -620 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -600 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -580 0 0 {name=p3 lab=outp}

@@ -92,27 +92,27 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R11
      - At every strobe the shared node's common mode falls by 175 to 257 mV within 1.5 ns while the taps move about 10 mV, so the signal pair loses its overdrive and the decision follows the tap pair. Flash thresholds near m = ±1 sit 0.26 to 0.30 V off.
      - blocks
-     - Every comparator gate, signal and tap side alike, sits behind 20 kΩ of res_high_po with 100 fF of MIM to VSSA. Each unit's kick stays on its own gates, equal on both pairs, and reaches the shared node and its neighbours spread over 2 ns, mostly after the decision.
-     - ``adc`` at tt and the ``sndr`` rows at every corner, on the extracted OTA. The ``kick`` bench (R12) is not landed yet.
+     - Every comparator gate, signal and tap side alike, sits behind 100 kΩ of res_high_po with a 4 by 4 µm MIM (about 32 fF) to VSSA. Each unit's kick stays on its own gates, equal on both pairs, and reaches the shared node and its neighbours spread over several nanoseconds, mostly after the decision. The filter was first 20 kΩ with 100 fF, which loaded MDAC1 as a resistor near its crossover (41.4 MHz at tt against 48); at 100 kΩ the branch is nearly an open there (see the design notes).
+     - The ``kick`` bench at every corner (trip error, common-mode dip, gate split and gate lag on MDAC2's real output). The extra load: ``crossover`` and ``crossover_typical`` from ``loop``, which loads each stage with its real sub-ADC or flash, and ``settling``, which prints ``gate_lag_mv``. The ``sndr`` rows at every corner.
    * - R12
      - The comparator bench drives its units through 1.5 kΩ and 500 fF with two or three units a node and strobes from a pulse source, so it shows about 48 mV of kick where the converter shows about 290 mV.
      - blocks
-     - A ``kick`` bench with a whole bank on its real driver, strobed by the clock generator, stepped across m = +7, −7 and ±1 with the common-mode error of both signs, and the same loading for the ``comparator`` row.
-     - Not landed yet. Listed in ``signoff/pending`` under ``kick-bench``.
+     - The ``kick`` bench puts all 15 flash units and SUB1's six on the ladder's taps and MDAC2's real output (extracted OTA), strobed by the clock generator, and searches the units at m = +7, −7, +1 and −1 with the common-mode error at −20 and +20 mV. It prints the common-mode dip, the gate split of the m = 7 unit and the worst trip error, held by the project's row ``kick_trip_error`` (±37.5 mV). The ``comparator`` bench fires the same bank and SUB1 on the same taps with the clock generator's strobe driver.
+     - ``kick`` at every corner and ``comparator_offset`` at tt and ss_cold (results in the README).
    * - R13
      - Reset ties ``cmc`` to ``vcmref`` but leaves the outputs free, so they start 0.09 to 0.22 V from VCM and decay by 0.68 a period. The printed common-mode error is this start-up. In steady state the MDAC outputs sit 8 to 10 mV below VCM.
      - blocks
-     - Reset also ties each OTA's outputs to VCM through a minimum native device, so the sense caps start at VCM less ``vcmref``. The start-up error that remains comes from the sink needing a gate voltage 7 to 14 mV below ``vcmref``, which the sense caps multiply by about eight at release; 100 fF refresh caps remove two thirds of it each period. The steady error is listed under ``common-mode`` with its two parts: that replica error, and the CMFB switches' channel charge (``cmfb_sense`` reads −7 to −12 mV extracted).
-     - ``ocm_startup_mv`` (samples 0 to 7) and ``ocm_steady_mv`` (samples 16 to 63) of ``adc``, and ``cmfb_sense_error`` in ``signoff/ota.toml``.
+     - Reset also ties each OTA's outputs to VCM through a minimum native device. The sink replica is now two fingers of the sink's own width at its current density, the sharing switches on ``cmc`` are nfet_01v8_lvt with a wider PMOS beside each, and the SHA's CMFB shares while the SHA tracks, as the MDACs' do (see the design notes). The cell alone now meets its row: ``cmfb_sense`` reads −1.9 to −3.4 mV extracted.
+     - ``ocm_startup_mv`` (samples 0 to 7) and ``ocm_steady_mv`` (samples 16 to 63) of ``adc``, and ``cmfb_sense_error`` in ``signoff/ota.toml``. The steady figure still misses 5 mV in the converter (8.0 to 11.5 mV over the four corners, worst at ff_cold) and stays in ``signoff/pending`` under ``common-mode``.
    * - R14
      - The strobe rose 0.15 ns after the early phase and 0.38 ns before the main phase fell, while a decision takes 1.4 ns, so the comparators integrated across the opening of the driving stage's feedback. The native top-plate switch turned off only about 64 ps before the tail conducted.
      - blocks
-     - A buffer in each strobe path holds the strobe back until the top-plate switch is open. Each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay, at least 2.2 ns after the strobe at every corner, which covers the slowest decision (1.58 ns at ss_cold in the comparator bench) plus 0.5 ns.
-     - ``clkgen`` prints ``strobe_after_early_ns`` and ``main_after_strobe_ns`` at every corner (results in the README).
+     - A buffer in each strobe path holds the strobe back until the top-plate switch is open. Each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay, at least 2.2 ns after the strobe at every corner, which covers the slowest decision of the split-tail comparator (see R18) plus 0.5 ns. The third rule, a common-mode kick within 20 mV, is not met: the split-tail core takes about twice the gate charge, and the bank dips MDAC2's outputs by 64 to 113 mV. Its trip points no longer follow the dip, because both pairs see it alike.
+     - ``clkgen`` prints ``strobe_after_early_ns`` and ``main_after_strobe_ns`` at every corner, ``comparator`` prints the decision time and ``kick`` the dip and gate split (results in the README). The third rule is listed in ``signoff/pending`` under ``strobe-kick``.
    * - R15
      - ngspice lowers trtol to 1 for the logic's XSPICE devices, which doubles the CPU time of a converter run. The ripple bench runs 140 periods in one process.
      - blocks the CI aim
-     - ``xtrtol`` was tried at 7, 3 and 2 on the converter at tt against the default and failed at each, because the residues are integrated too coarsely: 41.3, 46.4 and 48.4 dB against 48.8 dB, with codes up to 3, 2 and 1 LSB off (see the design notes). The benches keep the default. The ripple bench runs its clean and rippled records as two ngspice processes of one command bench, each as long as one ``adc`` run.
+     - ``xtrtol`` was tried at 7, 3 and 2 on the converter at tt against the default and failed at each, because the residues are integrated too coarsely: 41.3, 46.4 and 48.4 dB against 48.8 dB, with codes up to 3, 2 and 1 LSB off (see the design notes). The converter decks kept the default until CI passed its two hours, and now set ``xtrtol=2``, 27 % less CPU over thirteen periods at tt; the whole tt record against the default is in the README. The ripple bench runs its clean and rippled records as two ngspice processes of one command bench, each as long as one ``adc`` run.
      - ``cpu_s`` of ``adc`` and ``ripple``, and CI's wall time in the README. The CPU budget stays on the pending list under ``cpu-budget``.
    * - R16
      - The DAC sent a unit with ``up`` set and ``low`` clear to +ref, so the bubble 1,1,0,1,0,0 put three units high with three ones counted and moved the code by 32 LSB.
@@ -127,5 +127,5 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R18
      - The m = 7 unit at ss_cold had a systematic +18 mV and a sigma of 7.6 mV, so about 0.6 % of outer units land beyond 37.5 mV.
      - margin toward ``dnl``
-     - The kick part of the systematic error is gone with the R11 fix. At tt and at ss_cold the m = 7 mean is now −11.2 mV over 20 samples, which is the bench's 5 mV common-mode error seen through the nearly-off device of each pair (about twice the error). The sigma is 7.3 to 7.4 mV, still over the plan's 5 mV.
-     - ``comparator_offset`` at tt and ss_cold. Sizing for sigma is not done yet and is listed in ``signoff/pending`` under ``comparator-sigma``.
+     - Each tap pair has a tail of its own on equal current sources, so the error between the signal and tap common modes cancels at the trip point, and the inputs are nfet_05v0_nvt of 12/1 µm (see the design notes). The nominal m = 7 trip error at ±20 mV of common-mode error is within 1.9 mV at tt and 2.7 mV at ff_cold.
+     - ``comparator_offset`` at tt and ss_cold over 20 samples (results in the README). The m = 7 sigma of 5.3 to 5.4 mV at tt and 5.9 mV at ss_cold is still over the plan's 5 mV and stays in ``signoff/pending`` under ``comparator-sigma``.

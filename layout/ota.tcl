@@ -505,7 +505,7 @@ proc build {cell {pairs {}}} {
 # switched-capacitor cmfb, mirrored about its centre so that outp and outn see the same wiring
 
 read_netlist cmfb
-row 0 {group mvpsub MN5 MN1 MN2 MN6 MN8 MN4 MN3 MN7}
+row 0 {group mvpsub MN5 MN1 MN2; group psub MN6 MN8; group mvpsub MN4 MN3 MN7}
 row 1 {group nsub MP5 MP1 MP2 MP6 MP8 MP4 MP3 MP7}
 row 0 {group none CS1 CR1 CR2 CS2}
 build cmfb

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] noise.tcl]
 if {[catch {
     set noise [noise::input_uv]
     converter::write_deck adc benches/adc.sp [list noise_uv $noise]
-    converter::run_all adc
+    converter::run_all adc adc
     set result [converter::record [file join $env(SIGNOFF_DIR) adc]]
 } message]} {
     puts stderr "adc bench: $message"

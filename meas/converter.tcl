@@ -38,14 +38,14 @@ proc converter::standard_cells {text netlist} {
     set wanted [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $text]]
     set defined [regexp -all -inline -line {^\.subckt\s+(\S+)} [slurp $netlist]]
     set defined [lmap {line name} $defined {set name}]
+    set library [slurp $kit_cells]
     set cells {}
     foreach name $wanted {
         if {$name in $defined} continue
-        set start [string first "\n.subckt $name " [slurp $kit_cells]]
+        set start [string first "\n.subckt $name " $library]
         if {$start < 0} {
             error "standard cell $name is not in the kit's library"
         }
-        set library [slurp $kit_cells]
         set stop [string first "\n.ends" $library $start]
         lappend cells [string range $library $start+1 $stop+5]
     }
@@ -86,12 +86,18 @@ proc converter::write_deck {name template values} {
     return $name
 }
 
-# ngspice runs side by side, one thread each; any failure stops the bench
-proc converter::run_all {names} {
+# ngspice runs side by side, one thread each; any failure stops the bench. A name in shared
+# runs at most once for all benches of one signoff run that write the same deck
+proc converter::run_all {names {shared {}}} {
     set channels {}
     foreach name $names {
         set folder [file join $::env(SIGNOFF_DIR) $name]
-        lappend channels $name [open "| sh -c {cd $folder && exec ngspice -b deck.sp -o deck.log} 2>@1" r]
+        if {$name in $shared} {
+            set script [shared_script $folder [record_store $name]]
+        } else {
+            set script "cd '$folder' && exec ngspice -b deck.sp -o deck.log"
+        }
+        lappend channels $name [open "|[list sh -c $script] 2>@1" r]
     }
     set failed {}
     foreach {name channel} $channels {
@@ -99,13 +105,76 @@ proc converter::run_all {names} {
         if {[catch {close $channel} message]} {
             lappend failed "$name: $message"
         }
-        set log [slurp [file join $::env(SIGNOFF_DIR) $name deck.log]]
-        if {[regexp -line {^.*(Error|error:|ERROR).*$} $log line]} {
+        set log [file join $::env(SIGNOFF_DIR) $name deck.log]
+        if {![file exists $log]} {
+            lappend failed "$name: no deck.log"
+            continue
+        }
+        if {[regexp -line {^.*(Error|error:|ERROR).*$} [slurp $log] line]} {
             lappend failed "$name: $line"
         }
     }
     if {[llength $failed] > 0} {
         error [join $failed \n]
+    }
+}
+
+# a deck's text with the header and netlist written in, their comment lines left out, and the
+# run folder's own path taken out; the rsd logic image stands as its own text
+proc converter::deck_key {folder} {
+    set text [slurp [file join $folder deck.sp]]
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set path $::env($variable)
+        set lines {}
+        foreach line [split [slurp $path] \n] {
+            if {![string match {\**} [string trimleft $line]]} {
+                lappend lines $line
+            }
+        }
+        set text [string map [list $path [join $lines \n]] $text]
+    }
+    set image [file join $folder rsd_logic.vvp]
+    if {[file exists $image]} {
+        append text \n [slurp $image]
+    }
+    set text [string map [list $::env(SIGNOFF_DIR) {}] $text]
+    spit [file join $folder key.txt] $text
+    set sum [exec sha256sum [file join $folder key.txt]]
+    file delete [file join $folder key.txt]
+    return [lindex $sum 0]
+}
+
+# the adc and ripple benches of one corner both need the clean record and the noise decks;
+# the folder is under the signoff run's own, which every run empties first
+proc converter::record_store {name} {
+    set folder [file join $::env(SIGNOFF_DIR) $name]
+    set bench_corner [file dirname [file dirname $::env(SIGNOFF_DIR)]]
+    if {[file tail $bench_corner] eq "spec"} {
+        set root [file join [file dirname $bench_corner] records]
+    } else {
+        set root [file join $::env(SIGNOFF_DIR) records]
+    }
+    set store [file join $root [deck_key $folder]]
+    file mkdir $store
+    return $store
+}
+
+# under the store's lock, the first bench simulates and leaves its files; a later one copies them
+proc converter::shared_script {folder store} {
+    string map [list @folder@ $folder @store@ $store] {
+        exec flock '@store@/lock' sh -c '
+            cd "@folder@" || exit 1
+            if [ -f "@store@/done" ]; then
+                for file in "@store@"/*; do
+                    case "${file##*/}" in lock|done) ;; *) cp -p "$file" . || exit 1 ;; esac
+                done
+            else
+                ngspice -b deck.sp -o deck.log || exit 1
+                for file in *; do
+                    case "$file" in deck.sp|rsd_logic.vvp) ;; *) cp -p "$file" "@store@/" || exit 1 ;; esac
+                done
+                touch "@store@/done"
+            fi'
     }
 }
 

@@ -96,20 +96,41 @@ proc noise::figures {folder log} {
     return $figures
 }
 
+# the figures that benches/noise.sp echoes into its log, which a deck bench would read from it
+set noise::deck_figures {
+    res_noise_ratio res_noise_ratio_clkgen switch_noise_ratio_top switch_noise_ratio_signal
+    c_sha_ff c_unit_ff sha_track_sim_ratio amp_sim_uv hold_sim_uv
+}
+
+# the noise deck's own figures and the input-referred ones of one run, in that order
+proc noise::bench_figures {folder log} {
+    set values [read_values $log]
+    set figures [dict create]
+    foreach name $::noise::deck_figures {
+        dict set figures $name [figure $values $name $log]
+    }
+    return [dict merge $figures [figures $folder $log]]
+}
+
 # the noise deck at the corner of a command bench, in $SIGNOFF_DIR; returns input_noise_uv
 proc noise::input_uv {} {
     return [dict get [run] input_noise_uv]
 }
 
-proc noise::run {} {
+# runs the deck, or copies its files where another bench of the same corner ran it;
+# returns the figures of noise::figures, or with all true those of noise::bench_figures
+proc noise::run {{all false}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "noise: $name is not set"
         }
     }
     converter::write_deck noise benches/noise.sp {}
-    converter::run_all noise
+    converter::run_all noise noise
     set folder [file join $::env(SIGNOFF_DIR) noise]
+    if {$all} {
+        return [bench_figures $folder [file join $folder deck.log]]
+    }
     return [figures $folder [file join $folder deck.log]]
 }
 
@@ -126,20 +147,17 @@ proc noise::print {figures {names {}}} {
     }
 }
 
-# as the noise bench's post, or alone as a command bench with "run"
+# the noise command bench: shares the deck with the converter benches of its corner and
+# prints the deck's figures with the input-referred ones
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        if {[lindex $argv 0] eq "run"} {
-            set figures [noise::run]
-            set names {}
-        } else {
-            set folder $env(SIGNOFF_DIR)
-            set figures [noise::figures $folder [file join $folder run.log]]
-            set names {sha_hold_uv mdac1_amp_uv negative_generators input_noise_uv}
+        if {[lindex $argv 0] ne "run"} {
+            error "usage: tclsh meas/noise.tcl run"
         }
+        set figures [noise::run true]
     } message]} {
         puts stderr "noise: $message"
         exit 1
     }
-    noise::print $figures $names
+    noise::print $figures
 }

@@ -26,7 +26,10 @@ xreset outp outn ph1 ph1b vdda vssa tgate
 
 * amplifier, every loop-break pair joined
 xota xn xp outp outn cmc ib vcmref bn1 bn2 bn1 bn2 bp1 bp2 bp1 bp2 bnc bnc bpc bpc vdda vssa ota
-xcmfb outp outn cmc vcm vcmref ph1 ph1b ph2 ph2b vdda vssa cmfb
+
+* cmfb shares while tracking and refreshes while holding, as in the mdacs, because
+* sharing that ended with the hold phase stored the kick of sub1's strobe on cmc
+xcmfb outp outn cmc vcm vcmref ph2 ph2b ph1 ph1b vdda vssa cmfb
 
 * cmc has no dc path, so reset presets it to the replica level; a minimum native
 * device keeps the injection on release near 1 fC

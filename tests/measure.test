@@ -240,4 +240,72 @@ test deck-parameter-missing {a template without the parameter to set fails} -set
     converter::write_deck adc benches/adc.sp {ripple_depth 0.05}
 } -returnCodes error -match glob -result {*no '.param ripple_depth' line}
 
+# shared runs, with a stand-in ngspice that counts its runs
+
+proc stub_simulator {exit_code} {
+    set bin [scratch]
+    set script [file join $bin ngspice]
+    converter::spit $script "#!/bin/sh\necho run >> '$bin/count'\necho 'Transient analysis time = 1' > deck.log\necho data > out.txt\nexit $exit_code\n"
+    file attributes $script -permissions 0755
+    set ::env(PATH) "$bin:$::env(PATH)"
+    return $bin
+}
+
+proc bench_folder {root bench header} {
+    set folder [file join $root spec $bench tt]
+    file mkdir [file join $folder clean]
+    converter::spit [file join $folder header.spice] "* The cells of bench $bench\n$header\n"
+    converter::spit [file join $folder cells.spice] "* The cells of bench $bench\n.subckt x a\n.ends\n"
+    converter::spit [file join $folder clean deck.sp] "title\n.include $folder/header.spice\n.include $folder/cells.spice\n.end\n"
+    return $folder
+}
+
+proc shared_run {folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    converter::run_all clean clean
+}
+
+proc run_count {bin} {
+    llength [split [string trim [converter::slurp [file join $bin count]]] \n]
+}
+
+test shared-run-once {two benches with the same deck at one corner simulate it once} -setup {
+    set path $::env(PATH)
+    set bin [stub_simulator 0]
+    set root [scratch]
+} -body {
+    shared_run [bench_folder $root adc ".temp 27"]
+    set second [bench_folder $root ripple ".temp 27"]
+    shared_run $second
+    list [run_count $bin] [converter::slurp [file join $second clean out.txt]]
+} -cleanup {
+    set ::env(PATH) $path
+} -result [list 1 "data\n"]
+
+test shared-run-other-corner {a header that differs beyond its comments simulates again} -setup {
+    set path $::env(PATH)
+    set bin [stub_simulator 0]
+    set root [scratch]
+} -body {
+    shared_run [bench_folder $root adc ".temp 27"]
+    shared_run [bench_folder $root ripple ".temp -20"]
+    run_count $bin
+} -cleanup {
+    set ::env(PATH) $path
+} -result 2
+
+test shared-run-failed {a failed run fails its bench and leaves nothing for the next} -setup {
+    set path $::env(PATH)
+    set bin [stub_simulator 1]
+    set root [scratch]
+} -body {
+    set first [catch {shared_run [bench_folder $root adc ".temp 27"]}]
+    set second [catch {shared_run [bench_folder $root ripple ".temp 27"]}]
+    list $first $second [run_count $bin]
+} -cleanup {
+    set ::env(PATH) $path
+} -result {1 1 2}
+
 cleanupTests

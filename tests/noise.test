@@ -48,6 +48,26 @@ test noise-no-total {a summary without its total fails} -body {
     case_figures [noise_case {} {noise_amp.txt {onoise_total = 2.1540659228e-05} {}}]
 } -returnCodes error -match glob -result {*no 'onoise_total'}
 
+test noise-bench-figures {the noise command bench prints the deck's figures, then the input-referred ones} -body {
+    set folder [noise_case]
+    file copy -force [file join $::here cases noise_bench_run.log] [file join $folder run.log]
+    set figures [noise::bench_figures $folder [file join $folder run.log]]
+    list [lrange [dict keys $figures] 0 2] [dict get $figures hold_sim_uv] \
+        [format %.3f [dict get $figures input_noise_uv]]
+} -result {{res_noise_ratio res_noise_ratio_clkgen switch_noise_ratio_top} 40 143.732}
+
+test noise-bench-missing-figure {a log without one of the deck's figures fails the noise command bench} -body {
+    set folder [noise_case]
+    file copy -force [file join $::here cases noise_bench_run.log] [file join $folder run.log]
+    set handle [open [file join $folder run.log] r]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $folder run.log] w]
+    puts -nonewline $handle [string map {{hold_sim_uv = 40} {}} $text]
+    close $handle
+    noise::bench_figures $folder [file join $folder run.log]
+} -returnCodes error -match glob -result {*no 'hold_sim_uv'}
+
 test noise-no-environment {the command bench entry fails outside signoff} -setup {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {
