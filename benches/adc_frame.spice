@@ -11,7 +11,7 @@
 
 .param period = {1/fclk}
 .param fin = {29 / 64 * fclk}
-.param amplitude = {0.3 * 10 ** (-0.1 / 20)}
+.param amplitude = {0.3 * 10 ** (-0.5 / 20)}
 .param ripple_period = {1 / 1.40625e6}
 
 * supplies; the ripple sits in series with vdda and starts at ripple_start
@@ -39,7 +39,7 @@ rvcmi vcmi_source vcmi 10
 iibias 0 ibias 20u
 cibias ibias 0 1p
 
-* full-scale sine through 50 ohm a side; the clock rises at period/2 + n period
+* -0.5 dBFS sine through 50 ohm a side, which leaves 33.5 mV for the untrimmed offsets; the clock rises at period/2 + n period
 vinp vinp_source 0 sin(0.8 {amplitude} {fin} 0 0 0)
 rinp vinp_noisy vinp 50
 vinn vinn_source 0 sin(0.8 {-amplitude} {fin} 0 0 0)

@@ -17,6 +17,7 @@ if abs(vocm) > 0.05
 end
 let offset_mdac1_mv = 1000 * (v(res1p) - v(res1n))
 echo "offset_mdac1_mv = $&offset_mdac1_mv"
+set ph1_plot = $curplot
 
 * ph2: the sha holds and mdac2 amplifies into the flash
 alterparam phase = 2
@@ -36,5 +37,10 @@ let offset_sha_mv = 1000 * (v(shap) - v(shan))
 let offset_mdac2_mv = 1000 * (v(res2p) - v(res2n))
 echo "offset_sha_mv = $&offset_sha_mv"
 echo "offset_mdac2_mv = $&offset_mdac2_mv"
+
+* the three offsets at the converter input, through the drawn feedback factors
+* (sha 0.84, mdacs 0.21) and the gain of four of each mdac
+let offset_total_mv = offset_sha_mv / 0.84 + {$ph1_plot}.offset_mdac1_mv / (4 * 0.21) + offset_mdac2_mv / (16 * 0.21)
+echo "offset_total_mv = $&offset_total_mv"
 .endc
 .end

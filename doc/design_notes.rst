@@ -74,6 +74,18 @@ Converter and benches
 Clock generator CPU time
    The whole converter at tt took 1495 CPU-seconds. Eighteen inv_16 cells (576 of the clock generator's 770 transistors) drove the phases and strobes, and in a scratch run with pulse sources in place of the clock generator the same record took 392 s. One inv_16 now drives each phase and its complement, which slows the phase edges to about 0.6 ns and keeps 0.77 ns of non-overlap at ff_cold.
 
+Converter profile
+   The profile bench runs ten periods of the adc deck at tt with ``rusage all`` (noise off, one thread, ``signoff sim`` beside up to six other ngspice runs). Each row is one change on top of the row above it.
+
+   ==========================  =====  =========  ========  ========  ==========  ==========
+   design                      MOS    equations  accepted  rejected  iterations  transient
+                                                 a period  a period  a point     10 periods
+   ==========================  =====  =========  ========  ========  ==========  ==========
+   as carried over (c2bebf4)   1891   10536      348.9     137.4     4.47        175.8 s
+   ==========================  =====  =========  ========  ========  ==========  ==========
+
+   In the first row the clock generator holds 208 MOS instances, the SHA 196, each MDAC 348 (of which 154 in its extracted OTA and 108 in the kit gates of its DAC select), each sub-ADC 174 and the flash 435. Matrix load takes 75 % of the transient, subcircuit expansion 5.0 s and the operating point 11.2 s. At 17.6 s a period the 70 periods of a record cost about 1230 CPU-s, two and a half times the 480 s budget.
+
 Comparator and ladder
 ---------------------
 

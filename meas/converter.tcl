@@ -144,8 +144,7 @@ proc converter::deck_key {folder} {
     return [lindex $sum 0]
 }
 
-# the adc and ripple benches of one corner both need the clean record and the noise decks;
-# the folder is under the signoff run's own, which every run empties first
+# the noise bench and the adc bench of one corner both need the noise decks; the folder is under the signoff run's own, which every run empties first
 proc converter::record_store {name} {
     set folder [file join $::env(SIGNOFF_DIR) $name]
     set bench_corner [file dirname [file dirname $::env(SIGNOFF_DIR)]]
@@ -207,13 +206,23 @@ proc converter::adc_report {result noise} {
         [format "cpu_s = %.1f" [dict get $result seconds]]
 }
 
-proc converter::ripple_report {clean ripple noise} {
-    set loss [expr {[dict get $clean sndr] - [dict get $ripple sndr]}]
+proc converter::ripple_report {clean ripple vpp} {
     list \
-        [format "sndr_clean_db = %.3f" [dict get $clean sndr]] \
+        [format "ripple_vpp_mv = %.1f" [expr {1000.0 * $vpp}]] \
         [format "sndr_ripple_db = %.3f" [dict get $ripple sndr]] \
-        [format "sndr_loss_db = %.3f" $loss] \
+        [format "sndr_loss_db = %.3f" [expr {[dict get $clean sndr] - [dict get $ripple sndr]}]] \
         "ocm_ripple_mv = [millivolts [dict get $ripple steady_cm]]" \
-        [format "noise_uv = %.1f" $noise] \
-        [format "cpu_s = %.1f" [tcl::mathfunc::max [dict get $clean seconds] [dict get $ripple seconds]]]
+        [format "ripple_cpu_s = %.1f" [dict get $ripple seconds]]
+}
+
+# the corner's supply ripple in volts peak to peak
+proc converter::ripple_vpp {} {
+    if {![info exists ::env(SIGNOFF_RIPPLE_VPP)]} {
+        error "SIGNOFF_RIPPLE_VPP is not set"
+    }
+    set vpp $::env(SIGNOFF_RIPPLE_VPP)
+    if {![string is double -strict $vpp] || $vpp < 0} {
+        error "SIGNOFF_RIPPLE_VPP reads '$vpp'"
+    }
+    return $vpp
 }

@@ -223,13 +223,33 @@ test ripple-loss {the ripple report subtracts the rippled SNDR from the clean on
     set ripple [run_folder $rippled]
     synthetic::write_log $clean 1700.0
     synthetic::write_log $ripple 1800.0
-    set report [join [converter::ripple_report [converter::record $clean] [converter::record $ripple] 180.0] \n]
-    regexp {sndr_clean_db = ([0-9.]+)} $report -> clean_db
+    set clean_result [converter::record $clean]
+    set report [join [converter::ripple_report $clean_result [converter::record $ripple] 0.05] \n]
+    set clean_db [dict get $clean_result sndr]
     regexp {sndr_ripple_db = ([0-9.]+)} $report -> ripple_db
     regexp {sndr_loss_db = (-?[0-9.]+)} $report -> loss
     list [expr {$clean_db > 45.0}] [expr {$ripple_db < $clean_db - 3.0}] \
-        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {cpu_s = 1800.0\M} $report]
-} -result {1 1 1 1}
+        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {ripple_cpu_s = 1800.0\M} $report] [regexp {ripple_vpp_mv = 50.0\M} $report]
+} -result {1 1 1 1 1}
+
+test ripple-unset {a corner without ripple_vpp fails the adc bench} -setup {
+    set saved [array get ::env SIGNOFF_RIPPLE_VPP]
+    unset -nocomplain ::env(SIGNOFF_RIPPLE_VPP)
+} -body {
+    converter::ripple_vpp
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {SIGNOFF_RIPPLE_VPP is not set}
+
+test ripple-garbled {a ripple_vpp that is no voltage fails the adc bench} -setup {
+    set saved [array get ::env SIGNOFF_RIPPLE_VPP]
+    set ::env(SIGNOFF_RIPPLE_VPP) -0.05
+} -body {
+    converter::ripple_vpp
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_RIPPLE_VPP)
+    array set ::env $saved
+} -returnCodes error -result {SIGNOFF_RIPPLE_VPP reads '-0.05'}
 
 test deck-parameter-missing {a template without the parameter to set fails} -setup {
     set ::env(SIGNOFF_DIR) [scratch]
@@ -277,7 +297,7 @@ test shared-run-once {two benches with the same deck at one corner simulate it o
     set root [scratch]
 } -body {
     shared_run [bench_folder $root adc ".temp 27"]
-    set second [bench_folder $root ripple ".temp 27"]
+    set second [bench_folder $root noise ".temp 27"]
     shared_run $second
     list [run_count $bin] [converter::slurp [file join $second clean out.txt]]
 } -cleanup {
@@ -290,7 +310,7 @@ test shared-run-other-corner {a header that differs beyond its comments simulate
     set root [scratch]
 } -body {
     shared_run [bench_folder $root adc ".temp 27"]
-    shared_run [bench_folder $root ripple ".temp -20"]
+    shared_run [bench_folder $root noise ".temp -20"]
     run_count $bin
 } -cleanup {
     set ::env(PATH) $path
@@ -302,7 +322,7 @@ test shared-run-failed {a failed run fails its bench and leaves nothing for the 
     set root [scratch]
 } -body {
     set first [catch {shared_run [bench_folder $root adc ".temp 27"]}]
-    set second [catch {shared_run [bench_folder $root ripple ".temp 27"]}]
+    set second [catch {shared_run [bench_folder $root noise ".temp 27"]}]
     list $first $second [run_count $bin]
 } -cleanup {
     set ::env(PATH) $path
