@@ -68,15 +68,7 @@ cwon outn vssa 10f
 * one dac unit pair: up = this unit goes positive, low = the threshold below is passed
 * both select +ref, neither -ref, one of them vcm, so a bubble still gives the count less three
 .subckt mdac_unit bp bn up low amp vrefp vrefn vcm vdda vssa
-xinvup up vssa vssa vdda vdda upb sky130_fd_sc_hd__inv_1
-xinvlow low vssa vssa vdda vdda lowb sky130_fd_sc_hd__inv_1
-xxor up low vssa vssa vdda vdda odd sky130_fd_sc_hd__xor2_1
-xnpos amp up low vssa vssa vdda vdda posb sky130_fd_sc_hd__nand3_1
-xnneg amp lowb upb vssa vssa vdda vdda negb sky130_fd_sc_hd__nand3_1
-xnmid amp odd vssa vssa vdda vdda midb sky130_fd_sc_hd__nand2_1
-xipos posb vssa vssa vdda vdda pos sky130_fd_sc_hd__inv_1
-xineg negb vssa vssa vdda vdda neg sky130_fd_sc_hd__inv_1
-xinmid midb vssa vssa vdda vdda mid sky130_fd_sc_hd__inv_1
+xselect up low amp pos posb neg negb mid midb vdda vssa dac_select
 
 * positive unit: p side to vrefp, n side to vrefn
 xpp bp vrefp pos posb vdda vssa tgate
@@ -90,3 +82,62 @@ xnn bn vrefp neg negb vdda vssa tgate
 xmp bp vcm mid midb vdda vssa tgate
 xmn bn vcm mid midb vdda vssa tgate
 .ends mdac_unit
+
+* one unit pair's select, each path as deep as through the kit gates it replaces
+.subckt dac_select up low amp pos posb neg negb mid midb vdda vssa
+
+* neither set
+* W/L 0.65/0.15 n, 1/0.15 p: the kit's _1 drive, so the select keeps the kit gates' edges
+xn1 neither up vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xn2 neither low vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp1 neither_p up vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp2 neither low neither_p vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* exactly one set, the xor sharing the nor above
+* W/L 0.65/0.15 n, 1/0.15 p: the kit's _1 drive
+xn3 odd up both_n vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xn4 both_n low vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xn5 odd neither vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp3 odd_p up vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp4 odd_p low vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp5 odd neither odd_p vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* positive select
+* W/L 0.65/0.15 n, 1/0.15 p: the kit's _1 drive, the nand3 stack as in nand3_1
+xn6 posb amp pos_n1 vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xn7 pos_n1 up pos_n2 vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xn8 pos_n2 low vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp6 posb amp vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp7 posb up vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp8 posb low vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* W/L 0.65/0.15 n, 1/0.15 p: inv_1 drive into two switch gates
+xn9 pos posb vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp9 pos posb vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* negative select
+* W/L 0.65/0.15 n, 1/0.15 p: the kit's _1 drive
+xn10 negb amp neg_n vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xn11 neg_n neither vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp10 negb amp vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp11 negb neither vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* W/L 0.65/0.15 n, 1/0.15 p: inv_1 drive into two switch gates
+xn12 neg negb vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp12 neg negb vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* mid select
+* W/L 0.65/0.15 n, 1/0.15 p: the kit's _1 drive
+xn13 midb amp mid_n vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xn14 mid_n odd vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp13 midb amp vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp14 midb odd vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* W/L 0.65/0.15 n, 1/0.15 p: inv_1 drive into two switch gates
+xn15 mid midb vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+xp15 mid midb vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+.ends dac_select
+
+* reset inverter
+.subckt reset_inverter in out vdda vssa
+* W/L 1.3/0.15 nf 2, 2/0.15 nf 2: inv_2 drive into the presets of three amplifiers
+xn out in vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=1.3 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+.ends reset_inverter

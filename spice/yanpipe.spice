@@ -8,7 +8,7 @@ xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda vssa clkgen
 xbias ibias ib_sha ib_mdac1 ib_mdac2 vdda vssa bias
 
 * reset also presets the OTAs' common-mode control
-xrstinv rst_n vssa vssa vdda vdda rst sky130_fd_sc_hd__inv_2
+xrstinv rst_n rst vdda vssa reset_inverter
 
 * reference decoupling, 20 pF each on the references and vcm, 5 pF on vcmi
 xdecp vrefp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
