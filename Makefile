@@ -20,13 +20,20 @@ build/logic/rsd_logic.vvp: rtl/rsd_logic.sv
 
 # magic exits 0 after a script error, so the log and both cells are checked
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/ota.mag
+layout: build/layout/ota.mag build/pex/ota.spice
 
 build/layout/ota.mag: layout/ota.tcl build/xschem/ota.spice build/xschem/cmfb.spice
 	@mkdir -p build/layout
 	$(MAGIC) layout/ota.tcl </dev/null >build/layout.log 2>&1
 	@if grep -q 'Error\|error:' build/layout.log || [ ! -s build/layout/cmfb.mag ] || [ ! -s $@ ]; then \
 	    grep -v '^Diagnostic' build/layout.log; rm -f $@; exit 1; fi
+
+# the netlists that the benches simulate, one device per schematic device
+build/pex/ota.spice: layout/extract.tcl build/layout/ota.mag
+	@mkdir -p build/pex
+	$(MAGIC) layout/extract.tcl </dev/null >build/pex.log 2>&1
+	@if grep -q 'Error\|error:' build/pex.log || [ ! -s build/pex/cmfb.spice ] || [ ! -s $@ ]; then \
+	    grep -v '^Diagnostic' build/pex.log; rm -f $@; exit 1; fi
 
 # the committed picture of the drawn ota
 doc: doc/ota_layout.png
