@@ -2,6 +2,12 @@ clkgen phases with the converter's switch and comparator load
 
 .param period={1/fclk}
 
+* slowest comparator decision at either sign of the converter's common-mode
+* error: 1.65 ns at ss_cold and -12.2 mV (schematic comparator and ladder);
+* the second strobe rule takes it at every corner
+.param decision_slowest=1.65n
+.csparam decision_slowest={decision_slowest}
+
 .include $ROOT/benches/clock_loads.spice
 
 xdut clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda_clk vssa clkgen
@@ -40,6 +46,7 @@ cw_lat2 lat2 0 100f
 set num_threads=1
 save clk_src ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda i(vdda_clk)
 run
+rusage trantime
 
 let vsup = v(vdda)[0]
 let mid = vsup / 2
@@ -133,8 +140,10 @@ echo "skew_ns = $&skew_worst"
 echo "strobe_delay_ns = $&strobe_delay"
 let strobe_after_early = after_early * 1e9
 let main_after_strobe = before_main * 1e9
+let main_margin = (before_main - decision_slowest - 0.5e-9) * 1e9
 echo "strobe_after_early_ns = $&strobe_after_early"
 echo "main_after_strobe_ns = $&main_after_strobe"
+echo "main_margin_ns = $&main_margin"
 echo "strobe_high_ns = $&strobe_high"
 echo "rise_ns = $&rise"
 echo "fall_ns = $&fall"
