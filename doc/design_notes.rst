@@ -36,6 +36,9 @@ Missing junction capacitance of kit gates
 Driver fingers in the converter's run time
    The kit's netlist of an inv_12 or inv_16 cell is 24 or 32 separate transistors, and the eleven phase and strobe drivers were 424 of the converter's devices, each evaluated at every Newton iteration. Each driver is now one pfet_01v8_hvt and one nfet_01v8 of the cell's finger size with m = 12 or 16. The first cut set nrd and nrs to 0, where the cell netlist leaves the kit's default of 0.14/W, and ph1 rose in 0.636 ns against 0.688 ns with the cell (clkgen bench, tt). With the default contact resistance and no diffusion areas, as in the cell netlist, the clock generator bench gives every figure the same to six digits at tt. Thirteen periods of the tt converter deck, four runs side by side, took 469 CPU-s against 537 s with the cells, at the same time points (6456 accepted against 6461).
 
+Transistor-level redraw
+   The clock generator is now 36 MOS instances of the kit's devices, each driver one pfet_01v8 and one nfet_01v8 with nf, against 208 with the kit gates and single-device drivers. Four failures came up on the way (clkgen bench, schematic). The strobe rose only 40 to 60 ps after ph1e passed 1.0 V, because one inverter separates them and a faster ph1e fall made it worse; a strobe nfet as wide as its pfet and a 4 µm ph1e nfet fixed it, where a gate resistor gave 0.15 ns but slowed lat2 to 0.33 ns. Taking ph2's start from ph1b, which leads ph1 by 0.2 ns, cut the non-overlap to 0.72 ns at tt, and a 4.8 µm feedback MIM brought it to 1.11 ns. ph2 rose 1.6 ns after ph2e at ss_cold behind a 2 µm pfet filling 140 fF, and 8 µm with nf 2 gives 0.56 ns. ph2 fell in 0.38 ns behind a 4 µm sharpener pfet, and a 10 µm sharpener with a 16 µm ph2 nfet gives 0.32 ns.
+
 OTA and CMFB
 ------------
 
@@ -68,6 +71,9 @@ Output common mode under supply ripple
 Start-up common mode with the sink control
    In that same run the clean record fell to 40.4 dB at ss_cold, because its first samples carried a common-mode error of −87 mV. Reset holds ``cmc`` at ``vcmref``, and the sink needs a gate voltage 7 mV (tt) to 14 mV (ss_cold) below it. Released, ``cmc`` can only move through the sense caps, which share it with about 0.7 pF of sink gate, so the outputs move by about eight times that error and the refresh removed only a third of it each period. The refresh caps are now 100 fF instead of 25 fF, so two thirds of the error go each period. The settling bench at ss_cold then reads −3.1 mV eight periods after reset, and the CMFB loop margin falls from 86.7 to 70.0 degrees there (loop bench, schematic).
 
+Own extraction of the drawn cells
+   The first cut of the project's extraction kept only 1126 fF of the OTA's wiring, because Magic writes its substrate capacitors with a trailing ``$ **FLOATING`` comment and the parser skipped those lines. The comment is now stripped first, which gives 1281.5 fF against Magic's 1287.1 fF. A strict finger count also stopped ``make layout`` on the planted input-pair fault, so the fault would have failed in its build rather than in LVS. A finger that fits no schematic device is now reported and left for LVS to catch.
+
 Converter and benches
 ---------------------
 
@@ -82,9 +88,17 @@ Converter profile
                                                  a period  a period  a point     10 periods
    ==========================  =====  =========  ========  ========  ==========  ==========
    as carried over (c2bebf4)   1891   10536      348.9     137.4     4.47        175.8 s
+   own select, reset, pex      1574   n/a        n/a       n/a       n/a         n/a
+   clock generator redrawn     1402   8035       295.8     107.5     3.99        73.5 s
    ==========================  =====  =========  ========  ========  ==========  ==========
 
-   In the first row the clock generator holds 208 MOS instances, the SHA 196, each MDAC 348 (of which 154 in its extracted OTA and 108 in the kit gates of its DAC select), each sub-ADC 174 and the flash 435. Matrix load takes 75 % of the transient, subcircuit expansion 5.0 s and the operating point 11.2 s. At 17.6 s a period the 70 periods of a record cost about 1230 CPU-s, two and a half times the 480 s budget.
+   In the first row the clock generator holds 208 MOS instances, the SHA 196, each MDAC 348 (of which 154 in its extracted OTA and 108 in the kit gates of its DAC select), each sub-ADC 174 and the flash 435. Matrix load takes 75 % of the transient, subcircuit expansion 5.0 s and the operating point 11.2 s. At 17.6 s a period the 70 periods of a record cost about 1230 CPU-s, two and a half times the 480 s budget. The DAC select and the reset inverter as the project's own transistors and the project's own extraction of the OTA (66 instances against 159) and CMFB were merged together with the redrawn clock generator, and only the last row was profiled. In a separate run of the clock generator alone on the first row (10 periods, loaded machine) the transient took 131.9 s against 167.0 s, with 295.1 accepted and 108.5 rejected points a period, so the generator's stages carry about a fifth of the transient, and the fewer device instances account for the rest of the drop to 73.5 s.
+
+Device bypass
+   ``.options bypass=1`` took 980 CPU-s for the whole tt record against 1161 s without it (first profile row's design, ``signoff sim`` beside six other runs), but the steady output common mode read 19.4 mV against 7.9 mV and SNDR 48.82 dB against 48.95 dB, so bypass moves the CMFB's settling and is not used.
+
+Noise pre-run
+   The converter bench's ``.noise`` pre-run cost about 150 CPU-s at tt, because every ``.noise`` and ``.ac`` analysis solves the whole frame's operating point again (about 7.5 s each with gmin stepping) and the deck ran eight of them, four on probe resistors and switches alone. The probes and the capacitor measurement now run in a deck of their own (0.2 CPU-s), and the frame deck keeps its two operating points and the two noise analyses that the input-referred figure needs. The SHA's simulated sampling noise against its kT/C (0.33 at tt) is no longer computed. The two decks took 36.5 CPU-s at tt and gave 326.9 µV against 326.8 µV before (noise bench, ``signoff sim``).
 
 Comparator and ladder
 ---------------------

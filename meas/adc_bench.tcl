@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] noise.tcl]
 
 # where the corner carries supply ripple, the rippled record runs beside the clean one
 if {[catch {
-    set noise [noise::input_uv]
+    lassign [noise::input_uv] noise noise_cpu
     set ripple [converter::ripple_vpp]
     set names [list [converter::write_deck adc benches/adc.sp [list noise_uv $noise]]]
     if {$ripple > 0} {
@@ -12,6 +12,7 @@ if {[catch {
     converter::run_all $names
     set clean [converter::record [file join $env(SIGNOFF_DIR) adc]]
     set lines [converter::adc_report $clean $noise]
+    lappend lines [format "noise_cpu_s = %.1f" $noise_cpu]
     if {$ripple > 0} {
         set rippled [converter::record [file join $env(SIGNOFF_DIR) ripple]]
         lappend lines {*}[converter::ripple_report $clean $rippled $ripple]

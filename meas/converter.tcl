@@ -95,7 +95,7 @@ proc converter::run_all {names {shared {}}} {
         if {$name in $shared} {
             set script [shared_script $folder [record_store $name]]
         } else {
-            set script "cd '$folder' && exec ngspice -b deck.sp -o deck.log"
+            set script "cd '$folder' && exec /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b deck.sp -o deck.log"
         }
         lappend channels $name [open "|[list sh -c $script] 2>@1" r]
     }
@@ -168,7 +168,7 @@ proc converter::shared_script {folder store} {
                     case "${file##*/}" in lock|done) ;; *) cp -p "$file" . || exit 1 ;; esac
                 done
             else
-                ngspice -b deck.sp -o deck.log || exit 1
+                /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b deck.sp -o deck.log || exit 1
                 for file in *; do
                     case "$file" in deck.sp|rsd_logic.vvp) ;; *) cp -p "$file" "@store@/" || exit 1 ;; esac
                 done
@@ -187,7 +187,22 @@ proc converter::record {folder} {
         codes $codes \
         startup_cm [record::common_mode_error $setup $table 0 7] \
         steady_cm [record::common_mode_error $setup $table 16] \
-        seconds [tcl::mathfunc::max {*}[record::transient_seconds [file join $folder deck.log]]]
+        transient_seconds [tcl::mathfunc::max {*}[record::transient_seconds [file join $folder deck.log]]] \
+        seconds [cpu_seconds $folder]
+}
+
+# user and system time of the folder's ngspice run, as /usr/bin/time wrote it
+proc converter::cpu_seconds {folder} {
+    set path [file join $folder cpu.txt]
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set words [split [string trim [lindex [split [string trim [slurp $path]] \n] end]]]
+    if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
+            || ![string is double -strict [lindex $words 1]]} {
+        error "$path: reads '[string trim [slurp $path]]'"
+    }
+    expr {[lindex $words 0] + [lindex $words 1]}
 }
 
 proc converter::millivolts {volts} {
@@ -203,7 +218,8 @@ proc converter::adc_report {result noise} {
         "ocm_steady_mv = [millivolts [dict get $result steady_cm]]" \
         "ocm_startup_mv = [millivolts [dict get $result startup_cm]]" \
         [format "noise_uv = %.1f" $noise] \
-        [format "cpu_s = %.1f" [dict get $result seconds]]
+        [format "cpu_s = %.1f" [dict get $result seconds]] \
+        [format "transient_s = %.1f" [dict get $result transient_seconds]]
 }
 
 proc converter::ripple_report {clean ripple vpp} {

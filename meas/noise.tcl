@@ -73,9 +73,20 @@ proc noise::shares {path skip} {
     return [dict create total [expr {$total * $total}] kept $kept skipped $skipped negative $negative]
 }
 
-# input-referred figures of one run of benches/noise.sp, in uV rms
-proc noise::figures {folder log} {
-    set values [read_values $log]
+# name = value lines of several logs together
+proc noise::read_logs {logs} {
+    set values [dict create]
+    foreach log $logs {
+        set values [dict merge $values [read_values $log]]
+    }
+    return $values
+}
+
+# input-referred figures of one run of benches/noise.sp in folder, with the kT/C figures of
+# benches/noise_probes.sp among the logs, in uV rms
+proc noise::figures {folder logs} {
+    set values [read_logs $logs]
+    set log [join $logs ", "]
     set figures [dict create]
     foreach name {sha_track_uv mdac1_sample_uv mdac2_sample_uv} {
         dict set figures $name [figure $values $name $log]
@@ -96,25 +107,27 @@ proc noise::figures {folder log} {
     return $figures
 }
 
-# the figures that benches/noise.sp echoes into its log, which a deck bench would read from it
+# the figures that the two noise decks echo into their logs
 set noise::deck_figures {
     res_noise_ratio res_noise_ratio_clkgen switch_noise_ratio_top switch_noise_ratio_signal
-    c_sha_ff c_unit_ff sha_track_sim_ratio amp_sim_uv hold_sim_uv
+    c_sha_ff c_unit_ff amp_sim_uv hold_sim_uv
 }
 
-# the noise deck's own figures and the input-referred ones of one run, in that order
-proc noise::bench_figures {folder log} {
-    set values [read_values $log]
+# the noise decks' own figures and the input-referred ones of one run, in that order
+proc noise::bench_figures {folder logs} {
+    set values [read_logs $logs]
     set figures [dict create]
     foreach name $::noise::deck_figures {
-        dict set figures $name [figure $values $name $log]
+        dict set figures $name [figure $values $name [join $logs ", "]]
     }
-    return [dict merge $figures [figures $folder $log]]
+    return [dict merge $figures [figures $folder $logs]]
 }
 
-# the noise deck at the corner of a command bench, in $SIGNOFF_DIR; returns input_noise_uv
+# the noise decks at the corner of a command bench, in $SIGNOFF_DIR: input_noise_uv and the
+# decks' cpu_s
 proc noise::input_uv {} {
-    return [dict get [run] input_noise_uv]
+    set figures [run]
+    list [dict get $figures input_noise_uv] [dict get $figures cpu_s]
 }
 
 # runs the deck, or copies its files where another bench of the same corner ran it;
@@ -126,12 +139,14 @@ proc noise::run {{all false}} {
         }
     }
     converter::write_deck noise benches/noise.sp {}
-    converter::run_all noise noise
+    converter::write_deck noise_probes benches/noise_probes.sp {}
+    converter::run_all {noise noise_probes} {noise noise_probes}
     set folder [file join $::env(SIGNOFF_DIR) noise]
-    if {$all} {
-        return [bench_figures $folder [file join $folder deck.log]]
-    }
-    return [figures $folder [file join $folder deck.log]]
+    set logs [list [file join $folder deck.log] [file join $::env(SIGNOFF_DIR) noise_probes deck.log]]
+    set figures [expr {$all ? [bench_figures $folder $logs] : [figures $folder $logs]}]
+    dict set figures cpu_s [expr {[converter::cpu_seconds $folder]
+        + [converter::cpu_seconds [file join $::env(SIGNOFF_DIR) noise_probes]]}]
+    return $figures
 }
 
 proc noise::print {figures {names {}}} {

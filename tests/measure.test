@@ -187,8 +187,22 @@ test report-adc {the adc report gives SNDR, both common modes, noise and CPU tim
     set report [join [converter::adc_report [converter::record $folder] 180.0] \n]
     list [regexp {sndr_db = (4[5-9]|5[0-9])\.} $report] [regexp {ocm_steady_mv = 3.50\M} $report] \
         [regexp {ocm_startup_mv = 3.50\M} $report] [regexp {noise_uv = 180.0\M} $report] \
-        [regexp {cpu_s = 212.5\M} $report]
-} -result {1 1 1 1 1}
+        [regexp {\mcpu_s = 224.5\M} $report] [regexp {transient_s = 212.5\M} $report]
+} -result {1 1 1 1 1 1}
+
+test report-cpu-missing {a run without its cpu.txt fails} -body {
+    set folder [run_folder [synthetic::sine 64 29 0.59]]
+    synthetic::write_log $folder 212.5
+    file delete [file join $folder cpu.txt]
+    converter::record $folder
+} -returnCodes error -match glob -result {*cpu.txt: missing}
+
+test report-cpu-garbled {a run whose cpu.txt holds no times fails} -body {
+    set folder [run_folder [synthetic::sine 64 29 0.59]]
+    synthetic::write_log $folder 212.5
+    converter::spit [file join $folder cpu.txt] "Command terminated by signal 9\n"
+    converter::record $folder
+} -returnCodes error -match glob -result {*cpu.txt: reads 'Command terminated by signal 9'}
 
 test report-bus-mismatch {a bus that disagrees with the corrected codes fails the run} -body {
     set folder [run_folder [synthetic::sine 64 29 0.59] bus_offset 1]
@@ -229,7 +243,7 @@ test ripple-loss {the ripple report subtracts the rippled SNDR from the clean on
     regexp {sndr_ripple_db = ([0-9.]+)} $report -> ripple_db
     regexp {sndr_loss_db = (-?[0-9.]+)} $report -> loss
     list [expr {$clean_db > 45.0}] [expr {$ripple_db < $clean_db - 3.0}] \
-        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {ripple_cpu_s = 1800.0\M} $report] [regexp {ripple_vpp_mv = 50.0\M} $report]
+        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {ripple_cpu_s = 1812.0\M} $report] [regexp {ripple_vpp_mv = 50.0\M} $report]
 } -result {1 1 1 1 1}
 
 test ripple-unset {a corner without ripple_vpp fails the adc bench} -setup {

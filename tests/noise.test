@@ -68,6 +68,24 @@ test noise-bench-missing-figure {a log without one of the deck's figures fails t
     noise::bench_figures $folder [file join $folder run.log]
 } -returnCodes error -match glob -result {*no 'hold_sim_uv'}
 
+test noise-two-logs {the kT/C figures of the probe deck join the frame deck's summaries} -body {
+    set folder [noise_case]
+    set text [converter::slurp [file join $::here cases noise_bench_run.log]]
+    set probes {}
+    set frame {}
+    foreach line [split $text \n] {
+        if {[regexp {^(amp|hold)_sim_uv} $line]} {
+            lappend frame $line
+        } else {
+            lappend probes $line
+        }
+    }
+    converter::spit [file join $folder run.log] [join $frame \n]
+    converter::spit [file join $folder probes.log] [join $probes \n]
+    set figures [noise::bench_figures $folder [list [file join $folder run.log] [file join $folder probes.log]]]
+    list [dict get $figures amp_sim_uv] [dict get $figures c_sha_ff] [format %.3f [dict get $figures input_noise_uv]]
+} -result {30 1500 143.732}
+
 test noise-no-environment {the command bench entry fails outside signoff} -setup {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {

@@ -94,6 +94,7 @@ proc synthetic::write_setup {path period first count {vdda 1.8} {vddd 1.8}} {
     close $handle
 }
 
+# a run's log, with its transient times, and its cpu.txt at 12 s more than the last of them
 proc synthetic::write_log {folder args} {
     set handle [open [file join $folder deck.log] w]
     puts $handle "Circuit: adc"
@@ -101,5 +102,8 @@ proc synthetic::write_log {folder args} {
         puts $handle "Total analysis time (seconds) = [expr {$seconds + 0.5}]"
         puts $handle "Transient analysis time = $seconds"
     }
+    close $handle
+    set handle [open [file join $folder cpu.txt] w]
+    puts $handle "[expr {[lindex $args end] + 10.0}] 2.00"
     close $handle
 }
