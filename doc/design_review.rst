@@ -129,3 +129,30 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
      - margin toward ``dnl``
      - Each tap pair has a tail of its own on equal current sources, so the error between the signal and tap common modes cancels at the trip point, and the inputs are nfet_05v0_nvt of 12/1 µm (see the design notes). The nominal m = 7 trip error at ±20 mV of common-mode error is within 1.9 mV at tt and 2.7 mV at ff_cold.
      - ``comparator_offset`` at tt and ss_cold over 20 samples (results in the README). The m = 7 sigma of 5.3 to 5.4 mV at tt and 5.9 mV at ss_cold is still over the plan's 5 mV and stays in ``signoff/pending`` under ``comparator-sigma``.
+
+The release-2 converter was reviewed as landed, from its netlists, a clean-clone CI run and a profile of its tt deck. Its findings continue the table as R19 to R21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - An OTA offset in the SHA, MDAC1 or MDAC2 reaches the input as Vos_sha/0.84 + Vos1/(4 × 0.21) + Vos2/(16 × 0.21), which RSD cannot remove. The −0.1 dBFS test sine left 6.9 mV before the code saturates, while the worst SHA sample alone was 13.6 mV at the input, and the three separate offset rows each allowed more than the headroom.
+     - blocks
+     - The converter benches' test level is −0.5 dBFS, which leaves 0.6 V × (1 − 10^−0.025) = 33.5 mV. One project row, ``offset_total``, holds the sum above for each mismatch sample of the ``offset`` bench, and it replaces the three separate rows.
+     - ``offset_total`` at ss_hot and ss_cold over 20 samples (results in the README). The model's SNDR over its slow-corner samples comes with the model.
+   * - R20
+     - The comparator bench held the signal common mode 5 mV above the ladder midpoint, where the converter sits 8.0 to 11.5 mV from VCM. The m = 7 unit trips at about twice that error, and its decision at −12.2 mV took 1.65 ns, more than the clock generator's second strobe rule allowed for.
+     - blocks
+     - The comparator bench runs at its corner's measured steady common-mode error (8.7 mV at tt, 8.0 mV at ss_hot, 8.6 mV at ss_cold, 11.5 mV at ff_cold), with both signs, and the worse sign is the figure. The clock generator's second rule takes the slowest decision at either sign plus 0.5 ns.
+     - ``comparator_offset`` at tt and ss_cold over 20 samples and the ``clkgen`` bench's ``main_margin_ns`` at every corner (results in the README). The steady common mode itself stays in ``signoff/pending`` under ``common-mode``.
+   * - R21
+     - One converter record cost 2,915 to 3,328 CPU-s beside ten others in CI, so CI took 68.6 minutes and about 8.6 CPU-hours on 8 cores and could not fit a machine of this kind with 2 cores. The clock generator held 498 MOS instances, each extracted OTA 154 against 66 in its schematic, and the DAC select 36 kit-gate devices per unit pair.
+     - blocks every landing
+     - The clock generator is drawn at transistor level with 36 instances, the DAC select and the reset inverter are the project's own transistors, and the OTA and CMFB are simulated from the project's own extraction with one instance per schematic device. The rippled record runs inside the ``adc`` bench, so CI makes eight records, and the noise pre-run keeps only the analyses that the input figure needs. The profile of each change is in the design notes.
+     - ``cpu_s`` of ``adc``, the ``profile`` bench, and CI's CPU and wall time in the README. Budgets still missed stand in ``signoff/pending`` under ``cpu-budget`` and ``ci-time``.
