@@ -56,7 +56,7 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - Twelve full-converter transients at 6 to 12 CPU-minutes each do not fit a 30-minute CI run on 8 cores.
      - blocks the CI aim
      - A full-converter run must stay under 8 CPU-minutes. Faults go on short benches only.
-     - ``cpu_s`` printed by ``adc`` and ``ripple``, recorded in the README.
+     - ``cpu_s`` and ``ripple_cpu_s`` printed by ``adc``, recorded in the README.
    * - R10
      - The settling budget assumed 50 ns and omitted Cf(1-β) and the CMFB caps from the load. With 37 ns left after late references, 150 MHz at ss_hot leaves 0.38 % against 0.2 %.
      - blocks
@@ -112,8 +112,8 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
    * - R15
      - ngspice lowers trtol to 1 for the logic's XSPICE devices, which doubles the CPU time of a converter run. The ripple bench runs 140 periods in one process.
      - blocks the CI aim
-     - ``xtrtol`` was tried at 7, 3 and 2 on the converter at tt against the default and failed at each, because the residues are integrated too coarsely: 41.3, 46.4 and 48.4 dB against 48.8 dB, with codes up to 3, 2 and 1 LSB off (see the design notes). The converter decks kept the default until CI passed its two hours, and now set ``xtrtol=2``, 27 % less CPU over thirteen periods at tt; the whole tt record against the default is in the README. The ripple bench runs its clean and rippled records as two ngspice processes of one command bench, each as long as one ``adc`` run.
-     - ``cpu_s`` of ``adc`` and ``ripple``, and CI's wall time in the README. The CPU budget stays on the pending list under ``cpu-budget``.
+     - ``xtrtol`` was tried at 7, 3 and 2 on the converter at tt against the default and failed at each, because the residues are integrated too coarsely: 41.3, 46.4 and 48.4 dB against 48.8 dB, with codes up to 3, 2 and 1 LSB off (see the design notes). The converter decks kept the default until CI passed its two hours, and now set ``xtrtol=2``, 27 % less CPU over thirteen periods at tt; the whole tt record against the default is in the README. The ``adc`` bench runs its rippled record as a second ngspice process beside the clean one, where the corner carries ``ripple_vpp``.
+     - ``cpu_s`` and ``ripple_cpu_s`` of ``adc``, and CI's wall time in the README. The CPU budget stays on the pending list under ``cpu-budget``.
    * - R16
      - The DAC sent a unit with ``up`` set and ``low`` clear to +ref, so the bubble 1,1,0,1,0,0 put three units high with three ones counted and moved the code by 32 LSB.
      - margin
