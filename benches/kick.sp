@@ -4,8 +4,8 @@ kick: the flash bank and SUB1 on MDAC2's real output, strobed by the clock gener
 .include $ROOT/spice/flash.spice
 
 .param period = {1/fclk}
-.param first_period = 3
-.param steps = 4
+.param first_period = 2
+.param steps = 3
 
 * the clock load of the sha and mdac1, which this bench leaves out, and of sub2
 .include $ROOT/benches/clock_loads.spice
@@ -14,9 +14,9 @@ kick: the flash bank and SUB1 on MDAC2's real output, strobed by the clock gener
 vdda vdda_source 0 {vdd}
 rdda vdda_source vdda 0.2
 vssa vssa 0 0
-bvrefp vrefp_source 0 v = 1.1 + v(shift)
+bvrefp vrefp_source 0 v = 1.1 + v(cm_held) - 0.8 - v(cm_error)
 rrefp vrefp_source vrefp 10
-bvrefn vrefn_source 0 v = 0.5 + v(shift)
+bvrefn vrefn_source 0 v = 0.5 + v(cm_held) - 0.8 - v(cm_error)
 rrefn vrefn_source vrefn 10
 vvcm vcm_source 0 0.8
 rvcm vcm_source vcm 10
@@ -41,7 +41,6 @@ ccm_held cm_held 0 1p
 rcm_held cm_held 0 1e15
 .ic v(cm_held)=0.8
 verror cm_error 0 pwl(0 -0.02 {(first_period + 4 * steps + 0.5) * period} -0.02 {(first_period + 4 * steps + 0.5) * period + 1n} 0.02)
-bshift shift 0 v = v(cm_held) - 0.8 - v(cm_error)
 
 * clock, reset for the first period and a half
 vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.5n} 1n 1n {period / 2 - 1n} {period})
@@ -88,14 +87,15 @@ cshan shan vssa 420f
 xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 vdda vssa subadc
 
 * successive approximation of one unit's trip point, one decision a period.
-* each search takes four periods; its first sets the flash input to the unit's
-* nominal threshold, and each later one steps it by 32, 16 and 8 mV
-* against the decision of the strobe that ended the period before. searches 0
-* to 3 take the units at m = +7, -7, +1 and -1, and 4 to 7 repeat them at the
-* other sign of the error.
-* the window of 56 mV either side covers the 37.5 mV limit, and the 8 mV bracket
-* leaves the midpoint within 4 mV of the trip point, a period a search less
-* than a 4 mV bracket
+* each search takes three periods; its first sets the flash input to the unit's
+* nominal threshold, and the next two step it by 24 and 12 mV against the
+* decision of the strobe that ended the period before. searches 0 to 3 take the
+* units at m = +7, -7, +1 and -1, and 4 to 7 repeat them at the other sign of
+* the error.
+* the brackets are 12 mV wide and one of their edges sits at 36 mV, so a trip
+* error past it reads 42 mV. the midpoint is within 6 mV of the trip point, and
+* the row's verdict can only err on the failing side, for an error between 36
+* and 37.5 mV; a fourth step per search took the run past its cpu budget
 vwindow window 0 pulse(0 1 {10n} 0.1n 0.1n 10n {period})
 rwindow window 0 1meg
 bperiod count 0 v = floor((time - 5n) / {period}) - {first_period}
@@ -106,7 +106,7 @@ bnominal nominal 0 v = v(unit) < 0.5 ? v(tap15) - v(tap1) : v(unit) < 1.5 ? v(ta
 + v(unit) < 2.5 ? v(tap9) - v(tap7) : v(tap7) - v(tap9)
 bdecision decision 0 v = v(unit) < 0.5 ? v(d3_14) : v(unit) < 1.5 ? v(d3_0) : v(unit) < 2.5 ? v(d3_8) : v(d3_6)
 bsar 0 target i = v(window) * (v(search) < 0 || v(search) > 7.5 ? 0 : v(stepno) < 0.5 ? 1n * (v(nominal) - v(target)) / 0.5n :
-+ 1n * (v(decision) > {vdd / 2} ? -0.032 : 0.032) * pow(2, 1 - v(stepno)) / 10.1n)
++ 1n * (v(decision) > {vdd / 2} ? -0.024 : 0.024) * pow(2, 1 - v(stepno)) / 10.1n)
 ctarget target 0 1n
 rtarget target 0 1e12
 
@@ -132,13 +132,13 @@ set num_threads=1
 let period = @vperiod[dc]
 let supply = @vdda[dc]
 let half = supply / 2
-let first = 3
-let steps = 4
+let first = 2
+let steps = 3
 * the last decision is read 5 ns after its strobe, a few ns into the period
 let stop = (first + 8 * steps) * period + 20n
 * trtol 1, because the default of 7 moves the outer trip points by up to 15 mV
 option trtol=1
-tran 1n $&stop
+tran 1n $&stop 0 5n
 rusage trantime
 
 let cm = (v(res2p) + v(res2n)) / 2
@@ -208,10 +208,15 @@ foreach unit d3_14 d3_0 d3_8 d3_6 d3_14 d3_0 d3_8 d3_6
     let s = s + 1
   end
 
-  * a search that never saw both decisions has left its window
-  if low_side lt -5 or high_side gt 5
-    echo "error: search $&k on $unit never crossed its trip point"
-    quit 1
+  * a search whose decisions all agree puts its trip point half a bracket
+  * beyond its last input, so an error past the window still fails the row
+  if high_side gt 5
+    let high_side = low_side + 0.012
+    echo "search $&k on $unit: trip point above its window"
+  end
+  if low_side lt -5
+    let low_side = high_side - 0.012
+    echo "search $&k on $unit: trip point below its window"
   end
   let after = (first + 1 + k * steps) * period - 10n
   meas tran strobe_at when v(lat2)=0.4 rise=1 td=$&after
