@@ -1,7 +1,8 @@
 comparator trip points in the flash bank, with sub1 on the same taps and the clock generator's strobe driver
 .param period = {1/fclk}
 .param first_period = 0
-.param steps = 6
+.param steps = 5
+.param first_step = 0.024
 .param block = {2 * steps + 2}
 .include $ROOT/spice/subadc.spice
 .include $ROOT/spice/flash.spice
@@ -66,10 +67,11 @@ cshan shan vssa 420f
 xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 vdda vssa subadc
 
 * successive approximation of a unit's trip point, one decision a period.
-* a search takes six periods: the first sets the flash input to the
-* unit's nominal threshold and the next five step it by 32 mV down to 2 mV
-* against the decision of the strobe before, which reaches 62 mV either side
-* with a 2 mV bracket. each sign of the common-mode error takes the unit at
+* a search takes five periods: the first sets the flash input to the
+* unit's nominal threshold and the next four step it by 24 mV down to 3 mV
+* against the decision of the strobe before, which reaches 48 mV either side
+* with a 3 mV bracket. a bracket edge sits at 36 mV, so the row's verdict can
+* only err on the failing side, for an error between 36 and 37.5 mV. each sign of the common-mode error takes the unit at
 * m = 0 (d3_7), then the one at m = 7 (d3_14), then two periods that put the
 * input 5 mV beyond the m = 7 bracket's midpoint, on the far side from its
 * last decision and then on the near side, for that unit's decision time
@@ -84,9 +86,9 @@ bnominal nominal 0 v = v(unit) < 0.5 ? 0 : v(tap15) - v(tap1)
 bdecision decision 0 v = v(unit) < 0.5 ? v(d3_7) : v(d3_14)
 bsar 0 target i = v(window) * (v(polarity) < -0.5 || v(polarity) > 1.5 ? 0 :
 + v(stepno) > {steps + 0.5} ? 1n * (v(decision) > {vdd / 2} ? -0.01 : 0.01) / 10.1n :
-+ v(stepno) > {steps - 0.5} ? 1n * (v(decision) > {vdd / 2} ? -1 : 1) * (0.016 * pow(2, 2 - {steps}) + 0.005) / 10.1n :
++ v(stepno) > {steps - 0.5} ? 1n * (v(decision) > {vdd / 2} ? -1 : 1) * ({first_step} * pow(2, 1 - {steps}) + 0.005) / 10.1n :
 + v(stepno) < 0.5 ? 1n * (v(nominal) - v(target)) / 0.5n :
-+ 1n * (v(decision) > {vdd / 2} ? -0.032 : 0.032) * pow(2, 1 - v(stepno)) / 10.1n)
++ 1n * (v(decision) > {vdd / 2} ? -{first_step} : {first_step}) * pow(2, 1 - v(stepno)) / 10.1n)
 ctarget target 0 1n
 rtarget target 0 1e12
 
@@ -102,7 +104,8 @@ save v(lat2) v(res2p) v(res2n) v(nominal) v(tap8) v(d3_7) v(d3_14) v(vdda)
 let period = @vperiod[dc]
 let half = @vdda[dc] / 2
 let first = 0
-let steps = 6
+let steps = 5
+let first_step = 0.024
 let block = 2 * steps + 2
 * the record ends 20 ns after the last strobe
 let stop = (first + 2 * block) * period + 20n
@@ -147,11 +150,11 @@ while sign lt 2
     * a search whose decisions all agree puts its trip point half a bracket
     * beyond its last input
     if high_side gt 5
-      let high_side = low_side + 0.032 * 2 ^ (2 - steps)
+      let high_side = low_side + first_step * 2 ^ (2 - steps)
       echo "$unit: trip point above its window"
     end
     if low_side lt -5
-      let low_side = high_side - 0.032 * 2 ^ (2 - steps)
+      let low_side = high_side - first_step * 2 ^ (2 - steps)
       echo "$unit: trip point below its window"
     end
     let after = (first + 1 + start) * period - 10n

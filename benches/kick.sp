@@ -4,7 +4,7 @@ kick: the flash bank and SUB1 on MDAC2's real output, strobed by the clock gener
 .include $ROOT/spice/flash.spice
 
 .param period = {1/fclk}
-.param first_period = 2
+.param first_period = 1
 .param steps = 3
 
 * the clock load of the sha and mdac1, which this bench leaves out, and of sub2
@@ -14,9 +14,9 @@ kick: the flash bank and SUB1 on MDAC2's real output, strobed by the clock gener
 vdda vdda_source 0 {vdd}
 rdda vdda_source vdda 0.2
 vssa vssa 0 0
-bvrefp vrefp_source 0 v = 1.1 + v(cm_held) - 0.8 - v(cm_error)
+bvrefp vrefp_source 0 v = 1.1 + v(shift)
 rrefp vrefp_source vrefp 10
-bvrefn vrefn_source 0 v = 0.5 + v(cm_held) - 0.8 - v(cm_error)
+bvrefn vrefn_source 0 v = 0.5 + v(shift)
 rrefn vrefn_source vrefn 10
 vvcm vcm_source 0 0.8
 rvcm vcm_source vcm 10
@@ -41,11 +41,12 @@ ccm_held cm_held 0 1p
 rcm_held cm_held 0 1e15
 .ic v(cm_held)=0.8
 verror cm_error 0 pwl(0 -0.02 {(first_period + 4 * steps + 0.5) * period} -0.02 {(first_period + 4 * steps + 0.5) * period + 1n} 0.02)
+bshift shift 0 v = v(cm_held) - 0.8 - v(cm_error)
 
-* clock, reset for the first period and a half
+* clock, reset for the first half period
 vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.5n} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
-vrst rst_source 0 pulse({vdd} 0 {1.5 * period} 1n 1n 1 2)
+vrst rst_source 0 pulse({vdd} 0 {0.5 * period} 1n 1n 1 2)
 rrst rst_source rst 50
 
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda vssa clkgen
@@ -96,7 +97,7 @@ xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1
 * error past it reads 42 mV. the midpoint is within 6 mV of the trip point, and
 * the row's verdict can only err on the failing side, for an error between 36
 * and 37.5 mV; a fourth step per search took the run past its cpu budget
-vwindow window 0 pulse(0 1 {10n} 0.1n 0.1n 10n {period})
+vwindow window 0 pulse(0 1 {10n} 1n 1n 10n {period})
 rwindow window 0 1meg
 bperiod count 0 v = floor((time - 5n) / {period}) - {first_period}
 bsearch search 0 v = v(count) < -0.5 ? -1 : floor((v(count) + 0.5) / {steps})
@@ -106,7 +107,7 @@ bnominal nominal 0 v = v(unit) < 0.5 ? v(tap15) - v(tap1) : v(unit) < 1.5 ? v(ta
 + v(unit) < 2.5 ? v(tap9) - v(tap7) : v(tap7) - v(tap9)
 bdecision decision 0 v = v(unit) < 0.5 ? v(d3_14) : v(unit) < 1.5 ? v(d3_0) : v(unit) < 2.5 ? v(d3_8) : v(d3_6)
 bsar 0 target i = v(window) * (v(search) < 0 || v(search) > 7.5 ? 0 : v(stepno) < 0.5 ? 1n * (v(nominal) - v(target)) / 0.5n :
-+ 1n * (v(decision) > {vdd / 2} ? -0.024 : 0.024) * pow(2, 1 - v(stepno)) / 10.1n)
++ 1n * (v(decision) > {vdd / 2} ? -0.024 : 0.024) * pow(2, 1 - v(stepno)) / 11n)
 ctarget target 0 1n
 rtarget target 0 1e12
 
@@ -132,7 +133,7 @@ set num_threads=1
 let period = @vperiod[dc]
 let supply = @vdda[dc]
 let half = supply / 2
-let first = 2
+let first = 1
 let steps = 3
 * the last decision is read 5 ns after its strobe, a few ns into the period
 let stop = (first + 8 * steps) * period + 20n
