@@ -71,10 +71,11 @@ xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1
 * unit's nominal threshold and the next four step it by 24 mV down to 3 mV
 * against the decision of the strobe before, which reaches 48 mV either side
 * with a 3 mV bracket. a bracket edge sits at 36 mV, so the row's verdict can
-* only err on the failing side, for an error between 36 and 37.5 mV. each sign of the common-mode error takes the unit at
-* m = 0 (d3_7), then the one at m = 7 (d3_14), then two periods that put the
-* input 5 mV beyond the m = 7 bracket's midpoint, on the far side from its
-* last decision and then on the near side, for that unit's decision time
+* only err on the failing side, for an error between 36 and 37.5 mV. each sign
+* of the common-mode error takes the unit at m = 0 (d3_7), then the one at
+* m = 7 (d3_14), then two periods that put the input 5 mV beyond the m = 7
+* bracket's midpoint, on the far side from its last decision and then on the
+* near side, for that unit's decision time
 vwindow window 0 pulse(0 1 {10n} 0.1n 0.1n 10n {period})
 rwindow window 0 1meg
 bperiod count 0 v = floor((time - 5n) / {period}) - {first_period}
