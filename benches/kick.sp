@@ -14,9 +14,9 @@ kick: the flash bank and SUB1 on MDAC2's real output, strobed by the clock gener
 vdda vdda_source 0 {vdd}
 rdda vdda_source vdda 0.2
 vssa vssa 0 0
-bvrefp vrefp_source 0 v = 1.1 + v(cm_held) - 0.8 - v(cm_error)
+bvrefp vrefp_source 0 v = 1.1 + v(shift)
 rrefp vrefp_source vrefp 10
-bvrefn vrefn_source 0 v = 0.5 + v(cm_held) - 0.8 - v(cm_error)
+bvrefn vrefn_source 0 v = 0.5 + v(shift)
 rrefn vrefn_source vrefn 10
 vvcm vcm_source 0 0.8
 rvcm vcm_source vcm 10
@@ -38,11 +38,10 @@ vsample sample 0 pulse(0 1 {period - 3n} 0.1n 0.1n 2n {period})
 ssample cm_now cm_held sample 0 sampler
 .model sampler sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
 ccm_held cm_held 0 1p
-* a gigaohm to vcm gives the held common mode a dc path, without which the
-* operating point failed at ss_cold; it droops by a few microvolts a period
-rcm_held cm_held vcm 1e9
+rcm_held cm_held 0 1e15
 .ic v(cm_held)=0.8
 verror cm_error 0 pwl(0 -0.02 {(first_period + 4 * steps + 0.5) * period} -0.02 {(first_period + 4 * steps + 0.5) * period + 1n} 0.02)
+bshift shift 0 v = v(cm_held) - 0.8 - v(cm_error)
 
 * clock, reset for the first half period
 vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.5n} 1n 1n {period / 2 - 1n} {period})
@@ -137,7 +136,7 @@ let half = supply / 2
 let first = 1
 let steps = 3
 * the last decision is read 5 ns after its strobe, a few ns into the period
-let stop = (first + 8 * steps) * period + 8n
+let stop = (first + 8 * steps) * period + 20n
 * trtol 1, because the default of 7 moves the outer trip points by up to 15 mV
 option trtol=1
 tran 1n $&stop 0 5n
