@@ -3,8 +3,9 @@ clkgen phases with the converter's switch and comparator load
 .param period={1/fclk}
 
 * slowest comparator decision at either sign of the converter's common-mode
-* error: 1.65 ns at ss_cold and -12.2 mV (schematic comparator and ladder);
-* the second strobe rule takes it at every corner
+* error, taken at every corner by the second strobe rule: the comparator bench
+* reads at most 1.31 ns (ss_cold, 20 samples), and the earlier single-tail
+* comparator took 1.65 ns at ss_cold and -12.2 mV, which is kept as the margin
 .param decision_slowest=1.65n
 .csparam decision_slowest={decision_slowest}
 

@@ -19,31 +19,25 @@ xdecp vrefp vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
 xdecn vrefn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
 xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vssa ladder
 
-* lat2 from a copy of the clock generator's strobe driver (buf_2, inv_4 and
-* two inv_16 drivers), fed by an edge as its inv_4 predriver gives it; the rest of
-* the clock generator would triple the cost of every sample
-vwait wait_source 0 pulse({vdd} 0 {period / 2} 0.15n 0.15n {period / 2 - 0.15n} {period})
-xwait wait_source vssa vssa vdda vdda strobe_wait sky130_fd_sc_hd__buf_2
-xpre strobe_wait vssa vssa vdda vdda lat2_pre sky130_fd_sc_hd__inv_4
-* the two inv_16 drivers, each as the clock generator draws it: the cell's 16
-* fingers as one device of m = 16, with the cell netlist's diffusion (no areas,
-* the kit's default contact resistance)
-xdrive1p lat2 lat2_pre vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=16 m=16
-xdrive1n lat2 lat2_pre vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.2154 nrs=0.2154 sa=0 sb=0 sd=0 mult=16 m=16
-xdrive2p lat2 lat2_pre vdda vdda sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.14 nrs=0.14 sa=0 sb=0 sd=0 mult=16 m=16
-xdrive2n lat2 lat2_pre vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0 as=0 pd=0 ps=0 nrd=0.2154 nrs=0.2154 sa=0 sb=0 sd=0 mult=16 m=16
+* lat2 from a copy of the clock generator's strobe driver, fed through 50 ohm by an
+* edge as ph2e gives it (0.3 ns); the rest of the clock generator would triple the
+* cost of every sample
+vearly early_source 0 pulse(0 {vdd} {period / 2} 0.3n 0.3n {period / 2 - 0.3n} {period})
+rearly early_source ph2e 50
+xlat2p lat2 ph2e vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0.012083 nrs=0.012083 sa=0 sb=0 sd=0 mult=1 m=1
+xlat2n lat2 ph2e vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 cwlat2 lat2 vssa 60f
 
 * the converter's steady output common-mode error at this corner, worst stage
-* over samples 16 to 63 (adc bench, extracted ota, ci run of commit 92877ab):
-* 8.7 mV at tt, 8.0 mV at ss_hot, 8.6 mV at ss_cold and 11.5 mV at ff_cold.
+* over samples 16 to 63 (adc bench, extracted ota, signoff sim of commit b54fee8):
+* 12.5 mV at tt, 10.8 mV at ss_hot and ss_cold, 15.3 mV at ff_cold.
 * no corner parameter carries it, so the corner is told by its supply and
 * temperature. the error sits below the ladder midpoint for the first half of
 * the run and above it for the second. it enters the input sources as a
 * function, because a controlled source feeding them made the run about ten
 * times slower
 .func cm_error() {(time < {(first_period + block + 0.5) * period} ? -1 : 1) *
-+ ({vdd} > 1.9 ? 0.0115 : {vdd} > 1.7 ? 0.0087 : temper > 30 ? 0.0080 : 0.0086)}
++ ({vdd} > 1.9 ? 0.0153 : {vdd} > 1.7 ? 0.0125 : 0.0108)}
 
 * mdac2's output as the flash sees it at the strobe: 1 kohm of closed-loop
 * output impedance and 0.3 pF of ota drains, cmfb sense caps, Cf(1-beta) and wire

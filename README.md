@@ -52,7 +52,25 @@ Each comparator is a StrongARM whose two tap pairs, (VINP, REFP) and (REFN, VINN
 
 The OTA and its CMFB are drawn (`layout/ota.tcl`, checked by `signoff/ota.toml`), and every bench simulates their extracted netlists with capacitance only. The common-mode loop drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, so a VDDA step leaves the output common mode within about 5 mV. ngspice's devices are silent in transient, so the converter benches first run `.noise` on the SHA and MDAC1 at their corner and add the input-referred result (`noise_uv`, an estimate) at the input as seeded Gaussian steps. Sampling noise is taken as kT/C of the kit capacitors, because the kit's native switch gives negative channel noise in `.noise`.
 
-One whole-converter transient at tt costs 2557 CPU-seconds in CI beside seven other runs (commit 1a8a0e9), against a budget of 8 CPU-minutes. Load time is about 75 % of it, and the time points cluster around each phase event, where 27 comparators regenerate and the clock drivers switch. Two changes took 37 % off thirteen periods of the tt deck (537 to 340 CPU-s, four runs side by side): each clock driver is one kit device of m = 12 or 16 instead of the kit cell's 24 or 32 separate fingers, the same circuit to six digits on the clock generator bench, and the converter decks set `xtrtol=2`, which the logic's XSPICE devices otherwise hold at 1. At xtrtol 2 the tt record reads 49.47 dB against 49.16 dB at the default, with 5 of 64 codes 1 LSB apart; the spread of such code changes moves the ripple loss by up to 0.8 dB between the two settings (1.360 against 1.515 dB at ss_cold), so that row's pass is a narrow one (see the design notes). CI makes eight converter runs (five adc runs and three rippled records; the ripple bench copies the adc bench's clean record and both copy the corner's `.noise` deck, which the noise bench copies too), and they fill the eight job slots for about an hour before the comparator, kick, offset and mim samples and the short benches. The clean-clone CI run of commit 2d4f3ff had not finished when these figures were read, 87 minutes in: its eight converter runs ended 52 to 60 minutes in, the comparator, dac, noise and offset samples and the short benches had run, the mim samples were running and the kick bench had not started, because signoff starts benches in the order of their rows and the kick row was last. Its wall time is not known. The kick row now comes first of the project's own rows, which was not run through CI. Both the CPU budget and CI's wall time stand in `signoff/pending` under `cpu-budget` and `ci-time`.
+A converter record at tt costs 446 CPU-s alone on a core (user and system time of one ngspice run of the tt deck, `/usr/bin/time`, on an otherwise quiet machine, commit b54fee8), against the plan's budget of 480 s, and 590 to 733 CPU-s beside five to seven other runs (`signoff sim`, same commit). The profile bench (ten periods at tt with `rusage all`) gives the share of each change in the design notes: the transistor-level clock generator, the project's own DAC select and reset inverter, and the OTA and CMFB simulated from the project's own extraction with one instance per schematic device took the converter from 1891 to 1402 MOS instances and the ten-period transient from 175.8 to 73.5 s. The converter decks set `xtrtol=2`, which the logic's XSPICE devices otherwise hold at 1 (see the design notes on the tolerance). Where the corner carries `ripple_vpp` the adc bench runs the rippled record as a second ngspice process beside the clean one, so CI makes eight records: four clean, three rippled and one at 20 MS/s.
+
+| bench | CPU at one corner | corner | run |
+|---|---|---|---|
+| adc, one record | 446 s alone, 590 s beside others | tt | as above |
+| adc, noise pre-run (both noise decks) | 36.5 s | tt | noise bench, `signoff sim` |
+| noise | 36.5 s | tt | `signoff sim` |
+| comparator, one mismatch sample | @cmp@ | ss_cold | @cmprun@ |
+| kick | @kick@ | tt | @kickrun@ |
+| offset and mim, one mismatch sample each | 22 s on average | ss_cold | `signoff sim --samples 2`, four runs |
+| loop | 78.5 s | tt | rerun of the `signoff sim` deck with `/usr/bin/time` |
+| settling | 50.6 s | tt | same |
+| startup | 43.6 s | tt | same |
+| dac | 23.8 s | tt | same |
+| clkgen | 5.1 s | tt | same |
+| ota_gain | 1.3 s | tt | same |
+| tgate | 0.2 s | tt | same |
+
+@ci@
 
 The crossing corners outside the locked set (`make crossings`) are recorded in `doc/crossings.rst`.
 
@@ -90,14 +108,14 @@ The corrected code is 32·D1 + 8·D2 + D3, where D1 and D2 count the fired compa
 
 CLK low is ph1 and CLK high is ph2, with about 1 ns of non-overlap. The rising edge of CLK ends ph1, and the input is sampled when the early phase ph1e falls. SUB1 and the flash fire as ph2 ends (CLK falling) and SUB2 as ph1 ends (CLK rising). The logic registers D1 and D3 on CLK rise and D2 on CLK fall, each half a period after it settles, and DOUT changes on the third rising edge after sampling.
 
-Each strobe rises once the top-plate switch of the stage that samples the same node is open, and the driving stage keeps its feedback closed until every comparator on that node has decided. The main phases rise with their early phases and fall after an RC delay of 26 kΩ and 100 fF. The slowest decision is 1.27 ns at 5 mV (comparator bench, ss_cold, 20 samples), so the main phase must fall at least 1.77 ns after the strobe. The `clkgen` bench prints both margins (schematic, `signoff sim signoff/yanpipe.toml clkgen`):
+Each strobe rises once the top-plate switch of the stage that samples the same node is open, and the driving stage keeps its feedback closed until every comparator on that node has decided. The clock generator is 36 transistors of the kit, each driver one multi-finger device, with eight switching stages a phase. A NOR of CLK and the late ph2 starts ph1's early phase, lat1 follows ph1e, and the main phase falls after a 26 kΩ res_high_po ramp into about 140 fF of MIM. ph2 starts from a NAND of CLK and the late ph1b in the same way. The slowest comparator decision at either sign of the converter's common-mode error is 1.65 ns (ss_cold, −12.2 mV), so the main phase must fall at least 2.15 ns after the strobe. The `clkgen` bench prints the non-overlap and both margins (schematic, `signoff sim signoff/yanpipe.toml clkgen` on commit 97d8fb7):
 
-| corner | non-overlap (ns) | strobe after top-plate switch off (ns) | main phase fall after strobe (ns) |
-|---|---|---|---|
-| tt | 1.07 | 0.14 | 3.03 |
-| ss_hot | 1.61 | 0.22 | 4.23 |
-| ss_cold | 1.73 | 0.24 | 5.09 |
-| ff_cold | 0.76 | 0.11 | 2.20 |
+| corner | non-overlap (ns) | strobe after top-plate switch off (ns) | main phase fall after strobe (ns) | margin over 2.15 ns (ns) |
+|---|---|---|---|---|
+| tt | 1.110 | 0.077 | 3.442 | 1.292 |
+| ss_hot | 1.493 | 0.117 | 4.470 | 2.320 |
+| ss_cold | 1.578 | 0.125 | 4.874 | 2.724 |
+| ff_cold | 0.782 | 0.052 | 2.511 | 0.361 |
 
 The switch is taken as off when ph1e or ph2e falls through VCMI (a native threshold of zero, which is late), and the strobe as on when it rises through 0.4 V.
 
