@@ -45,7 +45,7 @@ clean:
 	rm -rf build
 
 .PHONY: sim test unit crossings
-sim: netlists logic
+sim: netlists logic layout
 	signoff sim signoff/yanpipe.toml adc --corner tt
 
 unit:

@@ -13,7 +13,7 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-The OTA and its CMFB are simulated from their extracted layouts (capacitance only) and every other cell from its schematic. Figures marked "CI" in the SNDR, ripple, noise and 20 MS/s rows come from the clean-clone runs of `.ci/run` on commits 1a8a0e9 and 2d4f3ff (the same figures in both), read from their run folders before they had finished; the present design differs from them only in documents, the pending list and the order of rows. The other rows marked "CI" come from the run of commit 92877ab, before the single-device clock drivers, and were not reread. Figures marked "sim" come from `signoff sim` runs of the same design (split-tail comparators, 100 kΩ and 32 fF gate filters, the CMFB changes), one bench at a time, in a scratch clone of commit 985bf76. Figures marked "61f745c" come from the CI run of that earlier commit, before those three changes, and were not rerun. The mismatch figures come from 20 fixed-seed samples. The worst corner is named.
+The OTA and its CMFB are simulated from the project's own extraction of their layouts (one device per schematic device, Magic's wiring capacitance, no resistance) and every other cell from its schematic. The converter benches drive a sine at −0.5 dBFS, 0.567 V peak differential against the 0.6 V of full scale (1.2 Vpp), which leaves 33.5 mV for the untrimmed offset of the three OTAs before the code saturates at 0 or 255. @runs@
 
 | row | limit | result | worst at | bench | view | status |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ A converter record at tt costs 446 CPU-s alone on a core (user and system time o
 | adc, one record | 446 s alone, 590 s beside others | tt | as above |
 | adc, noise pre-run (both noise decks) | 36.5 s | tt | noise bench, `signoff sim` |
 | noise | 36.5 s | tt | `signoff sim` |
-| comparator, one mismatch sample | @cmp@ | ss_cold | @cmprun@ |
+| comparator, one mismatch sample | 22 s on average | tt, ss_cold, ff_cold | `signoff sim --samples 2`, six runs |
 | kick | @kick@ | tt | @kickrun@ |
 | offset and mim, one mismatch sample each | 22 s on average | ss_cold | `signoff sim --samples 2`, four runs |
 | loop | 78.5 s | tt | rerun of the `signoff sim` deck with `/usr/bin/time` |
@@ -80,7 +80,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the cells, compiles the logic and runs the whole converter on transistors at the typical corner, printing its figures |
+| `make sim` | netlists the cells, compiles the logic, extracts the drawn cells and runs the whole converter on transistors at the typical corner (the clean and rippled records side by side, then the 20 MS/s record), printing its figures |
 | `make test` | builds everything from source, runs the measurement tests and `signoff run` on every configuration in `signoff/`, and ends with `N passed, N failed` (this is what `.ci/run` calls) |
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part of the specification not yet built. CI passes on OPEN and PASS and fails on FAIL and ERROR.
@@ -140,8 +140,8 @@ The budget is 300 Ω worst and 150 Ω of spread at both ss corners. The CMFB swi
 | `spice/` | SPICE parents: `sha`, `mdac` (used twice), `subadc` (used twice), `flash`, `yanpipe`, and `rsd_logic` (the logic in d_cosim) |
 | `rtl/` | `rsd_logic.sv` |
 | `benches/` | ngspice testbenches, one per bench name in `signoff/yanpipe.toml` |
-| `layout/` | Magic Tcl script that draws the OTA and the CMFB, and the generator of `doc/ota_layout.png` |
-| `meas/` | Tcl measurement: RSD correction, SNDR from a 64-point coherent FFT, the converter and noise command benches, bench posts |
+| `layout/` | Magic Tcl scripts that draw the OTA and the CMFB and extract them with one device per schematic device, and the generator of `doc/ota_layout.png` |
+| `meas/` | Tcl measurement: RSD correction, SNDR from a 64-point coherent FFT, the converter, noise and profile command benches |
 | `tests/` | tcltest cases of the measurement, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configurations (`yanpipe.toml` for the converter, `ota.toml` for the drawn cells), the locked limits and the pending list |
 | `crossings/` | configuration of the crossing corners run by `make crossings` |
