@@ -274,6 +274,21 @@ Comparator bench run time
 Decision time with the smaller gate capacitor
    With 32 fF on each gate instead of 100 fF, the gates drop further when the tail turns on, so the input pairs lose more overdrive during the decision. The comparator bench (nominal sample, no mismatch) reads a slowest decision of 2.29 ns at ss_cold against 1.56 ns with 100 fF, and 1.68 ns at ff_cold against 0.98 ns. The m = 7 trip points stay within 1 mV (+35.8 and −45.3 mV at ss_cold, against +36.5 and −45.0 mV). Taken as the slowest decision at every corner, the strobe rule asks the main phase to fall 2.79 ns after the strobe, while the clock generator leaves 2.20 ns at ff_cold (clkgen bench). Taken corner by corner, ff_cold needs 2.18 ns. This is not fixed. Fitted to the two ss_cold runs, the decision time goes with the inverse of the gate's total capacitance, and 1.7 ns there needs about 85 fF a gate. A 6 by 6 µm MIM behind 100 kΩ keeps the crossover (55.5 MHz at tt, loop bench copy), but its time constant is 8.6 ns at tt, and one unit on an ideal 100 mV step still lags by 0.97 mV after 40 ns, against 0.013 mV with the 4 µm MIM. Behind 50 kΩ the branch conductance doubles, which by the same estimate brings the crossover back near 50 MHz (calculated, not run). A longer main-phase delay in the clock generator is the other way out. The split-tail core below removed the problem: with the 32 fF filter its slowest decision is 0.96 ns at tt and 1.27 ns at ss_cold over 20 samples, and 0.74 ns at ff_cold (nominal), so the main phase must fall 1.77 ns after the strobe, against the 2.20 ns that the clock generator leaves at ff_cold.
 
+Common-mode error as a controlled source
+   The comparator bench at the converter's common-mode error first fed the error to its input sources through a B or E source, and a 150 ns run took 35 s against 3.7 s. The error now enters the input sources as a ``.func`` of time, at the same cost as before.
+
+Kick bench operating point with inline references
+   Folding the kick bench's shift source into the reference sources made it 12 to 25 % cheaper (238 s at tt, 232 s at ss_cold, old clock generator), but its operating point failed at ss_hot and ss_cold, and a 1 GΩ path to VCM cured only ss_cold. The intermediate source is back.
+
+Kick bench reset and record end
+   A 5 ns reset with no settling period left MDAC2's common mode 109 mV off at the first strobe at ss_cold, and the first search read +6.0 mV instead of −7.2 mV. One settling period now follows a half-period reset. The last hold window also ran past the end of the record, and signoff voided the measure that came out exactly zero, so the window is clipped at the stop time.
+
+Kick bench cost
+   The kick bench took 429 CPU-s at tt over 35 periods with 8 mV brackets. In 25 periods with three steps a search (24 mV, then 12 mV, 12 mV brackets with an edge at 36 mV) it took 308 s on the earlier clock generator, and a fourth step cost 313 s. With the transistor-level clock generator the four corners took 505 CPU-s together (``signoff sim``, four runs side by side), and the trip errors at the same brackets moved by at most 0.1 mV.
+
+Comparator strobe driver
+   The comparator bench copied the clock generator's strobe driver with its kit cells (buf_2, inv_4, two inv_16 as single devices). It now copies the transistor-level driver (pfet 24/0.15 nf 8, nfet 20/0.15 nf 4) fed through 50 Ω by a 0.3 ns edge as ph2e gives it. The slowest decision at ss_cold fell from 1.31 ns (20 samples, old driver) to 1.25 ns (two samples).
+
 Comparator core
 ---------------
 
