@@ -1,6 +1,9 @@
 offset: ota input offset in the sha, mdac1 and mdac2 configurations, fixed-seed mismatch
 .include $ROOT/benches/phase_frame.spice
 
+* every operating point here needs gmin stepping, so ngspice's plain newton pass is skipped
+.options noopiter
+
 .control
 set num_threads=1
 
