@@ -44,7 +44,7 @@ The OTA and its CMFB are simulated from the project's own extraction of their la
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | | not built |
 | SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.67 dB | tt | adc | extracted OTA | CI | met |
 
-The steady output common mode misses its 5 mV budget in the converter (11.5 mV at ff_cold, 8.0 to 8.7 mV at the other corners, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 64 to 113 mV against 20 mV, sim), and the outer units' sigma is 5.3 to 5.9 mV against the plan's 5 mV; each stands in `signoff/pending`.
+The steady output common mode misses its 5 mV budget in the converter (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 60 to 112 mV against 20 mV, kick bench, CI), the outer units' sigma is 5.3 to 5.9 mV against the plan's 5 mV (comparator bench before the common-mode change, not rerun), and CI costs 2.56 CPU-hours against 2. Each stands in `signoff/pending`.
 
 The drawn OTA covers 11,824 µm² and the CMFB 1,079 µm² (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS. `signoff/pending` lists every row above that is not met or not built.
 
@@ -52,25 +52,28 @@ The drawn OTA covers 11,824 µm² and the CMFB 1,079 µm² (`signoff run signoff
 
 Each comparator is a StrongARM whose two tap pairs, (VINP, REFP) and (REFN, VINN), each have their own tail on equal current sources, so a common-mode error between the signal and the taps cancels at the trip point. Its four gates sit behind 100 kΩ of res_high_po with a 32 fF MIM, so a comparator keeps its own kick on its gates during the decision, equal on both pairs, and its neighbours on the same node do not see it. The clock generator holds each strobe until the next stage's top plates are open and keeps the driving stage's feedback closed until the slowest comparator has decided. The bus itself is exact: the bench checks every word against the correction of the recorded decisions.
 
-The OTA and its CMFB are drawn (`layout/ota.tcl`, checked by `signoff/ota.toml`), and every bench simulates their extracted netlists with capacitance only. The common-mode loop drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, so a VDDA step leaves the output common mode within about 5 mV. ngspice's devices are silent in transient, so the converter benches first run `.noise` on the SHA and MDAC1 at their corner and add the input-referred result (`noise_uv`, an estimate) at the input as seeded Gaussian steps. Sampling noise is taken as kT/C of the kit capacitors, because the kit's native switch gives negative channel noise in `.noise`.
+The OTA and its CMFB are drawn (`layout/ota.tcl`, checked by `signoff/ota.toml`), and every bench simulates the project's own extraction of them (`layout/extract.tcl`): Magic's flat netlist with the fingers of each schematic device merged into one device with its `nf`, and Magic's wiring capacitance kept, which LVS matches against the schematics. The common-mode loop drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, so a VDDA step leaves the output common mode within about 5 mV. ngspice's devices are silent in transient, so the converter benches first run `.noise` on the SHA and MDAC1 at their corner and add the input-referred result (`noise_uv`, an estimate) at the input as seeded Gaussian steps. Sampling noise is taken as kT/C of the kit capacitors, because the kit's native switch gives negative channel noise in `.noise`.
 
-A converter record at tt costs 446 CPU-s alone on a core (user and system time of one ngspice run of the tt deck, `/usr/bin/time`, on an otherwise quiet machine, commit b54fee8), against the plan's budget of 480 s, and 590 to 733 CPU-s beside five to seven other runs (`signoff sim`, same commit). The profile bench (ten periods at tt with `rusage all`) gives the share of each change in the design notes: the transistor-level clock generator, the project's own DAC select and reset inverter, and the OTA and CMFB simulated from the project's own extraction with one instance per schematic device took the converter from 1891 to 1402 MOS instances and the ten-period transient from 175.8 to 73.5 s. The converter decks set `xtrtol=2`, which the logic's XSPICE devices otherwise hold at 1 (see the design notes on the tolerance). Where the corner carries `ripple_vpp` the adc bench runs the rippled record as a second ngspice process beside the clean one, so CI makes eight records: four clean, three rippled and one at 20 MS/s.
+A converter record at tt costs 446 CPU-s on a core of its own (user and system time of one ngspice run of the tt deck, `/usr/bin/time`, with two or three other simulations on the machine, commit b54fee8), against the plan's budget of 480 s, and 556 to 643 CPU-s beside the rest of CI (`cpu_s` of the eight records in the CI run). The profile bench (ten periods at tt with `rusage all`) gives the share of each change in the design notes: the transistor-level clock generator, the project's own DAC select and reset inverter, and the OTA and CMFB simulated from the project's own extraction with one instance per schematic device took the converter from 1891 to 1402 MOS instances and the ten-period transient from 175.8 to 73.5 s. The converter decks set `xtrtol=2`, which the logic's XSPICE devices otherwise hold at 1 (see the design notes on the tolerance). Where the corner carries `ripple_vpp` the adc bench runs the rippled record as a second ngspice process beside the clean one, so CI makes eight records: four clean, three rippled and one at 20 MS/s.
 
-| bench | CPU at one corner | corner | run |
+| bench | CPU at one corner | budget | corner |
 |---|---|---|---|
-| adc, one record | 446 s alone, 590 s beside others | tt | as above |
-| adc, noise pre-run (both noise decks) | 36.5 s | tt | noise bench, `signoff sim` |
-| noise | 36.5 s | tt | `signoff sim` |
-| comparator, one mismatch sample | 22 s on average | tt, ss_cold, ff_cold | `signoff sim --samples 2`, six runs |
-| kick | @kick@ | tt | @kickrun@ |
-| offset and mim, one mismatch sample each | 22 s on average | ss_cold | `signoff sim --samples 2`, four runs |
-| loop | 78.5 s | tt | rerun of the `signoff sim` deck with `/usr/bin/time` |
-| settling | 50.6 s | tt | same |
-| startup | 43.6 s | tt | same |
-| dac | 23.8 s | tt | same |
-| clkgen | 5.1 s | tt | same |
-| ota_gain | 1.3 s | tt | same |
-| tgate | 0.2 s | tt | same |
+| adc, one record | 446 s | 480 s | tt |
+| adc, noise pre-run (both noise decks) | 36.5 s | 60 s | tt |
+| noise | 36.5 s | | tt |
+| comparator, one mismatch sample | 20.6 s, 22.5 s | 40 s | tt, ss_cold |
+| kick | 108.5 s | 300 s | tt |
+| offset, one mismatch sample | 25.7 s | 30 s | ss_cold |
+| mim, one mismatch sample | 22.7 s | 30 s | ss_cold |
+| loop | 63.0 s | 120 s | tt |
+| startup | 40.6 s | 120 s | tt |
+| settling | 36.7 s | 120 s | tt |
+| dac | 22.2 s | 120 s | tt |
+| clkgen | 5.0 s | 120 s | tt |
+| ota_gain | 1.0 s | 120 s | tt |
+| tgate | 0.2 s | 120 s | tt |
+
+Each figure is the user and system time of one ngspice run (`/usr/bin/time`), run by itself on one core while at most two other simulations ran on the machine, from the decks that `signoff sim` wrote for commits b54fee8 to the present one. The noise figures are the benches' own `cpu_s`. Run side by side on all eight cores, as in CI, the same decks cost 20 to 45 % more.
 
 @ci@
 
