@@ -44,7 +44,7 @@ The OTA and its CMFB are simulated from the project's own extraction of their la
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | | not built |
 | SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.67 dB | tt | adc | extracted OTA | CI | met |
 
-The steady output common mode misses its 5 mV budget in the converter (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 60 to 112 mV against 20 mV, kick bench, CI), the outer units' sigma is 5.3 to 5.9 mV against the plan's 5 mV (comparator bench before the common-mode change, not rerun), and CI costs 2.56 CPU-hours against 2. Each stands in `signoff/pending`.
+The steady output common mode misses its 5 mV budget in the converter (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 60 to 112 mV against 20 mV, kick bench, CI), the outer units' sigma reads 3.3 to 3.9 mV against the plan's 5 mV, but from trip points bracketed to 3 mV only (comparator bench, CI), and CI costs 2.56 CPU-hours against 2. Each stands in `signoff/pending`.
 
 The drawn OTA covers 11,824 µm² and the CMFB 1,079 µm² (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS. `signoff/pending` lists every row above that is not met or not built.
 
