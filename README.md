@@ -113,7 +113,7 @@ The corrected code is 32·D1 + 8·D2 + D3, where D1 and D2 count the fired compa
 
 CLK low is ph1 and CLK high is ph2, with about 1 ns of non-overlap. The rising edge of CLK ends ph1, and the input is sampled when the early phase ph1e falls. SUB1 and the flash fire as ph2 ends (CLK falling) and SUB2 as ph1 ends (CLK rising). The logic registers D1 and D3 on CLK rise and D2 on CLK fall, each half a period after it settles, and DOUT changes on the third rising edge after sampling.
 
-Each strobe rises once the top-plate switch of the stage that samples the same node is open, and the driving stage keeps its feedback closed until every comparator on that node has decided. The clock generator is 36 transistors of the kit, each driver one multi-finger device, with eight switching stages a phase. A NOR of CLK and the late ph2 starts ph1's early phase, lat1 follows ph1e, and the main phase falls after a 26 kΩ res_high_po ramp into about 140 fF of MIM. ph2 starts from a NAND of CLK and the late ph1b in the same way. The slowest comparator decision at either sign of the converter's common-mode error is 1.65 ns (ss_cold, −12.2 mV), so the main phase must fall at least 2.15 ns after the strobe. The `clkgen` bench prints the non-overlap and both margins (schematic, `signoff sim signoff/yanpipe.toml clkgen` on commit 97d8fb7):
+Each strobe rises once the top-plate switch of the stage that samples the same node is open, and the driving stage keeps its feedback closed until every comparator on that node has decided. The clock generator is 36 transistors of the kit, each driver one multi-finger device, with eight switching stages a phase. A NOR of CLK and the late ph2 starts ph1's early phase, lat1 follows ph1e, and the main phase falls after a 26 kΩ res_high_po ramp into about 140 fF of MIM. ph2 starts from a NAND of CLK and the late ph1b in the same way. The slowest comparator decision at either sign of the converter's common-mode error is 1.65 ns (ss_cold, −12.2 mV), so the main phase must fall at least 2.15 ns after the strobe. The `clkgen` bench prints the non-overlap and both margins (schematic, CI run of commit 8c87de1):
 
 | corner | non-overlap (ns) | strobe after top-plate switch off (ns) | main phase fall after strobe (ns) | margin over 2.15 ns (ns) |
 |---|---|---|---|---|
@@ -126,7 +126,7 @@ The switch is taken as off when ph1e or ph2e falls through VCMI (a native thresh
 
 ## Switches
 
-Every switch is a transmission gate of a native nfet_03v3_nvt (12/0.5 µm) and a pfet_01v8_lvt (12/0.35 µm), because standard-Vt devices with body effect are both off at mid-rail at ss_cold and 1.62 V. The `tgate` bench sweeps the switched node over 0.45 to 1.15 V through 50 Ω (schematic, `signoff sim signoff/yanpipe.toml tgate`):
+Every switch is a transmission gate of a native nfet_03v3_nvt (12/0.5 µm) and a pfet_01v8_lvt (12/0.35 µm), because standard-Vt devices with body effect are both off at mid-rail at ss_cold and 1.62 V. The `tgate` bench sweeps the switched node over 0.45 to 1.15 V through 50 Ω (schematic; ss_hot and ss_cold from the CI run of commit 8c87de1, tt and ff_cold from `signoff sim signoff/yanpipe.toml tgate`):
 
 | corner | on-resistance, worst (Ω) | best (Ω) | spread (Ω) | at VCMI (Ω) |
 |---|---|---|---|---|
