@@ -91,7 +91,7 @@ Converter profile
    own cells, pex, clkgen      1402   8035       295.8     107.5     3.99        73.5 s
    ==========================  =====  =========  ========  ========  ==========  ==========
 
-   In the first row the clock generator holds 208 MOS instances, the SHA 196, each MDAC 348 (of which 154 in its extracted OTA and 108 in the kit gates of its DAC select), each sub-ADC 174 and the flash 435. Matrix load takes 75 % of the transient, subcircuit expansion 5.0 s and the operating point 11.2 s. At 17.6 s a period the 70 periods of a record cost about 1230 CPU-s, two and a half times the 480 s budget. The DAC select and the reset inverter as the project's own transistors and the project's own extraction of the OTA (66 instances against 159) and CMFB were merged together with the redrawn clock generator, and only the last row was profiled. In a separate run of the clock generator alone on the first row (10 periods, loaded machine) the transient took 131.9 s against 167.0 s, with 295.1 accepted and 108.5 rejected points a period, so the generator's stages carry about a fifth of the transient, and the fewer device instances account for the rest of the drop to 73.5 s.
+   In the first row the clock generator holds 208 MOS instances, the SHA 196, each MDAC 348 (of which 159 in its extracted OTA, two of them shorted dummies, and 108 in the kit gates of its DAC select), each sub-ADC 174 and the flash 435. Matrix load takes 75 % of the transient, subcircuit expansion 5.0 s and the operating point 11.2 s. At 17.6 s a period the 70 periods of a record cost about 1230 CPU-s, two and a half times the 480 s budget. The DAC select and the reset inverter as the project's own transistors and the project's own extraction of the OTA (66 instances against 159) and CMFB were merged together with the redrawn clock generator, and only the last row was profiled. In a separate run of the clock generator alone on the first row (10 periods, loaded machine) the transient took 131.9 s against 167.0 s, with 295.1 accepted and 108.5 rejected points a period, so the generator's stages carry about a fifth of the transient, and the fewer device instances account for the rest of the drop to 73.5 s.
 
 Device bypass
    ``.options bypass=1`` took 980 CPU-s for the whole tt record against 1161 s without it (first profile row's design, ``signoff sim`` beside six other runs), but the steady output common mode read 19.4 mV against 7.9 mV and SNDR 48.82 dB against 48.95 dB, so bypass moves the CMFB's settling and is not used.

@@ -75,7 +75,7 @@ A converter record at tt costs 446 CPU-s on a core of its own (user and system t
 
 Each figure is the user and system time of one ngspice run (`/usr/bin/time`), run by itself on one core while at most two other simulations ran on the machine, from the decks that `signoff sim` wrote for commits b54fee8 to the present one. The noise figures are the benches' own `cpu_s`. Run side by side on all eight cores, as in CI, the same decks cost 20 to 45 % more.
 
-@ci@
+The clean-clone run of `.ci/run` on commit 8c87de1 took 19.8 minutes of wall time on eight cores and 2.56 CPU-hours (9,110 s user and 113 s system, `/usr/bin/time`), against the plan's 2 CPU-hours, which stands in `signoff/pending` under `ci-time`. About half of it is the eight converter records, and most of the rest the 120 mismatch samples of the comparator, offset and mim benches. @ci2@
 
 The crossing corners outside the locked set (`make crossings`) are recorded in `doc/crossings.rst`.
 
