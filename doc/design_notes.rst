@@ -103,7 +103,7 @@ Mismatch samples of the phase frame
    Each offset and mim sample solves the static frame's operating point two or three times, and every solve needs gmin stepping after ngspice's plain Newton pass fails, while the mim bench also reset the whole netlist before each of its three DAC units. With the plain pass skipped (``.options noopiter``) and the mim bench's decision sources altered in place, the figures are the same to six digits at ss_cold (two samples each), an offset sample took 44.2 CPU-s against 55.7 s (two runs side by side on a loaded machine), and a mim sample 28.7 s against 59.2 s (two runs at different times, each on its own core). About 10 to 20 s of each run is ngspice's subcircuit and parameter expansion of the kit's models, which no bench setting changes.
 
 Record repeatability
-   The ff_cold record read 49.035 dB in a ``signoff sim`` run and 49.267 dB in CI on the same netlists. The two ``.noise`` pre-runs gave input noise figures that differ in the sixteenth digit (314.0386374838379 against 314.0386374838378 µV), and that alone moved one code of the record by one LSB. The other corners repeated to the last digit.
+   The ff_cold record read 49.035 dB in a ``signoff sim`` run and 49.267 dB in CI on the same netlists. The two ``.noise`` pre-runs gave input noise figures that differ in the sixteenth digit (314.0386374838379 against 314.0386374838378 µV), and that alone moved one code of the record by one LSB. A second clean-clone run read 49.035 dB again. The other corners repeated to the last digit, while the settling, kick and offset figures moved in their fourth to sixth digits between runs.
 
 Comparator and ladder
 ---------------------
