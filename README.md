@@ -13,7 +13,7 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-The OTA and its CMFB are simulated from the project's own extraction of their layouts (one device per schematic device, Magic's wiring capacitance, no resistance) and every other cell from its schematic. The converter benches drive a sine at −0.5 dBFS, 0.567 V peak differential against the 0.6 V of full scale (1.2 Vpp), which leaves 33.5 mV for the untrimmed offset of the three OTAs before the code saturates at 0 or 255. "CI" is the clean-clone run of `.ci/run` on commit 8c87de1 (`signoff run`, eight cores), whose figures are read from its run folders. The mismatch figures come from 20 fixed-seed samples at each corner named. The worst corner is named.
+The OTA and its CMFB are simulated from the project's own extraction of their layouts (one device per schematic device, Magic's wiring capacitance, no resistance) and every other cell from its schematic. The converter benches drive a sine at −0.5 dBFS, 0.567 V peak differential against the 0.6 V of full scale (1.2 Vpp), which leaves 33.5 mV for the untrimmed offset of the three OTAs before the code saturates at 0 or 255. "CI" is the clean-clone run of `.ci/run` on commit 9ef51fc (`signoff run`, eight cores), whose figures are read from its run folders; the run of 8c87de1 gave the same figures to the digits shown. The mismatch figures come from 20 fixed-seed samples at each corner named. The worst corner is named.
 
 | row | limit | result | worst at | bench | view | run | status |
 |---|---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ The OTA and its CMFB are simulated from the project's own extraction of their la
 | SNDR, every corner | ≥ 44 dB | 48.81 dB (49.17 tt, 49.55 ss_hot, 49.27 ff_cold) | ss_cold | adc | extracted OTA | CI | met |
 | SNDR loss with supply ripple | ≤ 1.5 dB | 0.108 dB (49.17 dB clean, 49.06 dB rippled); 0.000 dB at ss_hot and ss_cold | tt | adc | extracted OTA | CI | met |
 | OTA DC gain over ±0.6 V | ≥ 66 dB | 77.9 dB | ss_hot | ota_gain | extracted | CI | met |
-| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.128 % (0.082 % ss_cold, 0.019 % tt) | ss_hot | settling | extracted OTA | CI | met |
+| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.128 % (0.082 % ss_cold, 0.018 % tt) | ss_hot | settling | extracted OTA | CI | met |
 | phase margins, MDAC1, SHA, MDAC2, boosters | ≥ 60° | 73.4° booster, 78.6° SHA, 90.2° MDAC1, 103.4° MDAC2 | ff_cold | loop | extracted OTA | CI | met |
 | phase margins, CMFB and booster CMFB loops | ≥ 50° | 59.1° booster CMFB; 74.9° CMFB at ss_cold | ff_cold | loop | extracted OTA | CI | met |
 | MDAC1 loop crossover, real sub-ADC and flash loads | ≥ 32 MHz (48 at tt) | 44.3 MHz (54.9 at tt, 59.4 ss_cold, 67.2 ff_cold) | ss_hot | loop | extracted OTA | CI | met |
@@ -44,7 +44,7 @@ The OTA and its CMFB are simulated from the project's own extraction of their la
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | | not built |
 | SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.67 dB | tt | adc | extracted OTA | CI | met |
 
-The steady output common mode misses its 5 mV budget in the converter (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 60 to 112 mV against 20 mV, kick bench, CI), the outer units' sigma reads 3.3 to 3.9 mV against the plan's 5 mV, but from trip points bracketed to 3 mV only (comparator bench, CI), and CI costs 2.56 CPU-hours against 2. Each stands in `signoff/pending`.
+The steady output common mode misses its 5 mV budget in the converter (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, 27.9 mV at 20 MS/s, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 60 to 112 mV against 20 mV, kick bench, CI), the outer units' sigma reads 3.3 to 3.9 mV against the plan's 5 mV, but from trip points bracketed to 3 mV only (comparator bench, CI), and CI costs 2.40 CPU-hours against 2. Each stands in `signoff/pending`.
 
 The drawn OTA covers 11,824 µm² and the CMFB 1,079 µm² (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS. `signoff/pending` lists every row above that is not met or not built.
 
@@ -54,7 +54,7 @@ Each comparator is a StrongARM whose two tap pairs, (VINP, REFP) and (REFN, VINN
 
 The OTA and its CMFB are drawn (`layout/ota.tcl`, checked by `signoff/ota.toml`), and every bench simulates the project's own extraction of them (`layout/extract.tcl`): Magic's flat netlist with the fingers of each schematic device merged into one device with its `nf`, and Magic's wiring capacitance kept, which LVS matches against the schematics. The common-mode loop drives the NMOS output sinks, whose gate-source voltage is referred to VSSA, so a VDDA step leaves the output common mode within about 5 mV. ngspice's devices are silent in transient, so the converter benches first run `.noise` on the SHA and MDAC1 at their corner and add the input-referred result (`noise_uv`, an estimate) at the input as seeded Gaussian steps. Sampling noise is taken as kT/C of the kit capacitors, because the kit's native switch gives negative channel noise in `.noise`.
 
-A converter record at tt costs 446 CPU-s on a core of its own (user and system time of one ngspice run of the tt deck, `/usr/bin/time`, with two or three other simulations on the machine, commit b54fee8), against the plan's budget of 480 s, and 556 to 643 CPU-s beside the rest of CI (`cpu_s` of the eight records in the CI run). The profile bench (ten periods at tt with `rusage all`) gives the share of each change in the design notes: the transistor-level clock generator, the project's own DAC select and reset inverter, and the OTA and CMFB simulated from the project's own extraction with one instance per schematic device took the converter from 1891 to 1402 MOS instances and the ten-period transient from 175.8 to 73.5 s. The converter decks set `xtrtol=2`, which the logic's XSPICE devices otherwise hold at 1 (see the design notes on the tolerance). Where the corner carries `ripple_vpp` the adc bench runs the rippled record as a second ngspice process beside the clean one, so CI makes eight records: four clean, three rippled and one at 20 MS/s.
+A converter record at tt costs 446 CPU-s on a core of its own (user and system time of one ngspice run of the tt deck, `/usr/bin/time`, with two or three other simulations on the machine, commit b54fee8), against the plan's budget of 480 s, and 526 to 598 CPU-s beside the rest of CI (`cpu_s` of the eight records in the CI run of 9ef51fc). The profile bench (ten periods at tt with `rusage all`) gives the share of each change in the design notes: the transistor-level clock generator, the project's own DAC select and reset inverter, and the OTA and CMFB simulated from the project's own extraction with one instance per schematic device took the converter from 1891 to 1402 MOS instances and the ten-period transient from 175.8 to 73.5 s. The converter decks set `xtrtol=2`, which the logic's XSPICE devices otherwise hold at 1 (see the design notes on the tolerance). Where the corner carries `ripple_vpp` the adc bench runs the rippled record as a second ngspice process beside the clean one, so CI makes eight records: four clean, three rippled and one at 20 MS/s.
 
 | bench | CPU at one corner | budget | corner |
 |---|---|---|---|
@@ -75,7 +75,15 @@ A converter record at tt costs 446 CPU-s on a core of its own (user and system t
 
 Each figure is the user and system time of one ngspice run (`/usr/bin/time`), run by itself on one core while at most two other simulations ran on the machine, from the decks that `signoff sim` wrote for commits b54fee8 to the present one. The noise figures are the benches' own `cpu_s`. Run side by side on all eight cores, as in CI, the same decks cost 20 to 45 % more.
 
-The clean-clone run of `.ci/run` on commit 8c87de1 took 19.8 minutes of wall time on eight cores and 2.56 CPU-hours (9,110 s user and 113 s system, `/usr/bin/time`), against the plan's 2 CPU-hours, which stands in `signoff/pending` under `ci-time`. About half of it is the eight converter records, and most of the rest the 120 mismatch samples of the comparator, offset and mim benches. @ci2@
+Three clean-clone runs of `.ci/run` were timed with `/usr/bin/time`, all green:
+
+| commit | cores | wall time | CPU (user and system) |
+|---|---|---|---|
+| 9ef51fc | 8 | 18.7 min | 2.40 h (8,528 s and 115 s) |
+| 8c87de1 | 8 | 19.8 min | 2.56 h (9,110 s and 113 s) |
+| efddf5a | 2 (`taskset -c 0,1`) | 78.4 min | 2.60 h (9,268 s and 95 s) |
+
+Between 8c87de1 and the present code only the offset and mim benches changed (see the design notes). The plan's 2 CPU-hours are missed and stand in `signoff/pending` under `ci-time`. About half of the CPU is the eight converter records, which cost 526 to 675 CPU-s each beside the other runs against 446 s on a core of their own, and most of the rest is the 120 mismatch samples of the comparator, offset and mim benches.
 
 The crossing corners outside the locked set (`make crossings`) are recorded in `doc/crossings.rst`.
 
