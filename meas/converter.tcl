@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] record.tcl]
 namespace eval converter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit_cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+
+    # one ngspice run in its folder, with its user and system time in cpu.txt
+    variable simulate {/usr/bin/time -f "%U %S" -o cpu.txt ngspice -b deck.sp -o deck.log}
 }
 
 proc converter::slurp {path} {
@@ -95,7 +98,7 @@ proc converter::run_all {names {shared {}}} {
         if {$name in $shared} {
             set script [shared_script $folder [record_store $name]]
         } else {
-            set script "cd '$folder' && exec /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b deck.sp -o deck.log"
+            set script "cd '$folder' && exec $::converter::simulate"
         }
         lappend channels $name [open "|[list sh -c $script] 2>@1" r]
     }
@@ -144,7 +147,8 @@ proc converter::deck_key {folder} {
     return [lindex $sum 0]
 }
 
-# the noise bench and the adc bench of one corner both need the noise decks; the folder is under the signoff run's own, which every run empties first
+# the noise bench and the adc bench of one corner both need the noise decks; the folder is
+# under the signoff run's own, which every run empties first
 proc converter::record_store {name} {
     set folder [file join $::env(SIGNOFF_DIR) $name]
     set bench_corner [file dirname [file dirname $::env(SIGNOFF_DIR)]]
@@ -160,7 +164,7 @@ proc converter::record_store {name} {
 
 # under the store's lock, the first bench simulates and leaves its files; a later one copies them
 proc converter::shared_script {folder store} {
-    string map [list @folder@ $folder @store@ $store] {
+    string map [list @folder@ $folder @store@ $store @simulate@ $::converter::simulate] {
         exec flock '@store@/lock' sh -c '
             cd "@folder@" || exit 1
             if [ -f "@store@/done" ]; then
@@ -168,7 +172,7 @@ proc converter::shared_script {folder store} {
                     case "${file##*/}" in lock|done) ;; *) cp -p "$file" . || exit 1 ;; esac
                 done
             else
-                /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b deck.sp -o deck.log || exit 1
+                @simulate@ || exit 1
                 for file in *; do
                     case "$file" in deck.sp|rsd_logic.vvp) ;; *) cp -p "$file" "@store@/" || exit 1 ;; esac
                 done

@@ -123,7 +123,7 @@ proc profile::run {} {
         [format "before_transient_s = %.1f" [expr {$elapsed - $analysis}]] \
         [format "transient_s = %.1f" $analysis] \
         [format "load_share_pct = %.1f" [expr {100.0 * $load / $analysis}]] \
-        [format "cpu_s = %.1f" [tcl::mathfunc::max {*}[record::transient_seconds [file join $folder deck.log]]]]
+        [format "cpu_s = %.1f" [converter::cpu_seconds $folder]]
     return $lines
 }
 
