@@ -44,7 +44,7 @@ The OTA and its CMFB are simulated from the project's own extraction of their la
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | | not built |
 | SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.67 dB | tt | adc | extracted OTA | CI | met |
 
-The steady output common mode misses its 5 mV budget in the converter (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, 27.9 mV at 20 MS/s, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 60 to 112 mV against 20 mV, kick bench, CI), the outer units' sigma reads 3.3 to 3.9 mV against the plan's 5 mV, but from trip points bracketed to 3 mV only (comparator bench, CI), and CI costs 2.40 CPU-hours against 2. Each stands in `signoff/pending`.
+The steady output common mode misses its 5 mV budget in the converter (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, 27.9 mV at 20 MS/s, CI), the bank's kick misses the plan's third strobe rule (a common-mode dip of 60 to 112 mV against 20 mV, kick bench, CI), the outer units' sigma reads 3.3 to 3.9 mV against the plan's 5 mV, but from trip points bracketed to 3 mV only (comparator bench, CI), and CI costs 2.40 to 2.46 CPU-hours against 2. Each stands in `signoff/pending`.
 
 The drawn OTA covers 11,824 µm² and the CMFB 1,079 µm² (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS. `signoff/pending` lists every row above that is not met or not built.
 
@@ -75,15 +75,16 @@ A converter record at tt costs 446 CPU-s on a core of its own (user and system t
 
 Each figure is the user and system time of one ngspice run (`/usr/bin/time`), run by itself on one core while at most two other simulations ran on the machine, from the decks that `signoff sim` wrote for commits b54fee8 to the present one. The noise figures are the benches' own `cpu_s`. Run side by side on all eight cores, as in CI, the same decks cost 20 to 45 % more.
 
-Three clean-clone runs of `.ci/run` were timed with `/usr/bin/time`, all green:
+Four clean-clone runs of `.ci/run` were timed with `/usr/bin/time`, all green:
 
 | commit | cores | wall time | CPU (user and system) |
 |---|---|---|---|
+| 0814470 | 8 | 19.0 min | 2.46 h (8,728 s and 114 s) |
 | 9ef51fc | 8 | 18.7 min | 2.40 h (8,528 s and 115 s) |
 | 8c87de1 | 8 | 19.8 min | 2.56 h (9,110 s and 113 s) |
 | efddf5a | 2 (`taskset -c 0,1`) | 78.4 min | 2.60 h (9,268 s and 95 s) |
 
-Between 8c87de1 and the present code only the offset and mim benches changed (see the design notes). The plan's 2 CPU-hours are missed and stand in `signoff/pending` under `ci-time`. About half of the CPU is the eight converter records, which cost 526 to 675 CPU-s each beside the other runs against 446 s on a core of their own, and most of the rest is the 120 mismatch samples of the comparator, offset and mim benches.
+Between 8c87de1 and the present code only the offset and mim benches changed (see the design notes). The plan's 2 CPU-hours are missed and stand in `signoff/pending` under `ci-time`. About half of the CPU is the eight converter records, which cost 526 to 675 CPU-s each (560 to 620 s in the run of 0814470) beside the other runs against 446 s on a core of their own, and most of the rest is the 120 mismatch samples of the comparator, offset and mim benches.
 
 The crossing corners outside the locked set (`make crossings`) are recorded in `doc/crossings.rst`.
 
