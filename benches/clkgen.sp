@@ -41,11 +41,24 @@ cw_ph2eb ph2eb 0 50f
 cw_lat1 lat1 0 50f
 cw_lat2 lat2 0 100f
 
+* one device of each half of a top-plate switch, biased as it is at vcmi, for the
+* threshold at which each half turns off
+vcmi vcmi 0 1.0
+vprobe_drain probe_drain 0 0.95
+vprobe_gate probe_gate 0 0.6
+xprobe_native probe_drain vcmi vcmi vssa sky130_fd_pr__nfet_03v3_nvt l=0.5 w=12 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87
+xprobe_lvt probe_drain probe_gate vcmi vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=12 nf=2 ad=1.74 as=2.61 pd=12.58 ps=18.87
+
 .tran 50p {2.2*period}
 
 .control
 set num_threads=1
 save clk_src ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat1 lat2 vdda i(vdda_clk)
+op
+let native_off = 1.0 + @m.xprobe_native.msky130_fd_pr__nfet_03v3_nvt[vth]
+let lvt_off = 1.0 - abs(@m.xprobe_lvt.msky130_fd_pr__pfet_01v8_lvt[vth])
+set native_off = "$&native_off"
+set lvt_off = "$&lvt_off"
 run
 rusage trantime
 
@@ -102,14 +115,22 @@ let skew = most(most(skew1, skew2), most(skew1e, skew2e))
 
 let strobe = least(lat1_on - most(ph1e_off, ph1eb_off), lat2_on - most(ph2e_off, ph2eb_off))
 
-* strobe rules: the tail conducts only once the native top-plate switch is off
-* (gate below vcmi, its threshold taken as zero), and the driving stage's main
-* phase falls late enough for the slowest decision plus 0.5 ns
-meas tran ph1e_native_off when v(ph1e)=1.0 fall=2
-meas tran ph2e_native_off when v(ph2e)=1.0 fall=2
+* strobe rules: the tail conducts only once both halves of the top-plate switch are
+* off, the native device with its gate below vcmi plus its threshold and the lvt
+* pfet with its gate above vcmi less its threshold, each threshold the kit model's
+* at this corner with the switch's body bias; the later of the two counts
+let native_off = $native_off
+let lvt_off = $lvt_off
+meas tran ph1e_native_off when v(ph1e)=$&native_off fall=2
+meas tran ph2e_native_off when v(ph2e)=$&native_off fall=2
+meas tran ph1eb_lvt_off when v(ph1eb)=$&lvt_off rise=2
+meas tran ph2eb_lvt_off when v(ph2eb)=$&lvt_off rise=2
 meas tran lat1_tail_on when v(lat1)=0.4 rise=2
 meas tran lat2_tail_on when v(lat2)=0.4 rise=2
-let after_early = least(lat1_tail_on - ph1e_native_off, lat2_tail_on - ph2e_native_off)
+let switch1_open = most(ph1e_native_off, ph1eb_lvt_off)
+let switch2_open = most(ph2e_native_off, ph2eb_lvt_off)
+let after_early = least(lat1_tail_on - switch1_open, lat2_tail_on - switch2_open)
+let native_lead = least(ph1eb_lvt_off - ph1e_native_off, ph2eb_lvt_off - ph2e_native_off)
 let before_main = least(ph1_off - lat1_on, ph2_off - lat2_on)
 let strobe_width = least(lat1_width, lat2_width)
 
@@ -143,6 +164,12 @@ let strobe_after_early = after_early * 1e9
 let main_after_strobe = before_main * 1e9
 let main_margin = (before_main - decision_slowest - 0.5e-9) * 1e9
 echo "strobe_after_early_ns = $&strobe_after_early"
+let native_off_v = native_off
+let lvt_off_v = lvt_off
+let lvt_after_native = native_lead * 1e9
+echo "native_off_v = $&native_off_v"
+echo "lvt_off_v = $&lvt_off_v"
+echo "lvt_after_native_ns = $&lvt_after_native"
 echo "main_after_strobe_ns = $&main_after_strobe"
 echo "main_margin_ns = $&main_margin"
 echo "strobe_high_ns = $&strobe_high"
