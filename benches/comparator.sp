@@ -30,14 +30,15 @@ cwlat2 lat2 vssa 60f
 
 * the converter's steady output common-mode error at this corner, worst stage
 * over samples 16 to 63 (adc bench, extracted ota, signoff sim of commit b54fee8):
-* 12.5 mV at tt, 10.8 mV at ss_hot and ss_cold, 15.3 mV at ff_cold.
-* no corner parameter carries it, so the corner is told by its supply and
+* 12.5 mV at tt, 10.8 mV at ss_hot and ss_cold, 15.3 mV at ff_cold, and 27.9 mV
+* at tt and 20 MS/s (CI run of 9ef51fc).
+* no corner parameter carries it, so the corner is told by its clock, supply and
 * temperature. the error sits below the ladder midpoint for the first half of
 * the run and above it for the second. it enters the input sources as a
 * function, because a controlled source feeding them made the run about ten
 * times slower
 .func cm_error() {(time < {(first_period + block + 0.5) * period} ? -1 : 1) *
-+ ({vdd} > 1.9 ? 0.0153 : {vdd} > 1.7 ? 0.0125 : 0.0108)}
++ ({fclk} > 15e6 ? 0.0279 : {vdd} > 1.9 ? 0.0153 : {vdd} > 1.7 ? 0.0125 : 0.0108)}
 
 * mdac2's output as the flash sees it at the strobe: 1 kohm of closed-loop
 * output impedance and 0.3 pF of ota drains, cmfb sense caps, Cf(1-beta) and wire
