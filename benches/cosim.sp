@@ -6,6 +6,8 @@ rsd_logic in d_cosim with known stage decisions
 .param first={2.5*period}
 .param settle=2n
 .param edge=0.5n
+.param test_on={first+12.75*period}
+.param test_off={first+22.75*period}
 
 xlogic clk_logic rst_logic test_mode d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5
 + d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 d3_8 d3_9 d3_10 d3_11 d3_12 d3_13 d3_14
@@ -14,7 +16,10 @@ xlogic clk_logic rst_logic test_mode d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d2_0 d2_1 d2_
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vssd vssd 0 0
-vtest test_src 0 0
+
+* test mode from a quarter period before rise 13 to a quarter period before rise 23,
+* so the first test-mode word on the bus is sample 10's and the first normal one after is sample 20's
+vtest test_src 0 pwl(0 0 {test_on} 0 {test_on+1n} {vddd} {test_off} {vddd} {test_off+1n} 0)
 rtest test_src test_mode 50
 
 * clock and reset reach the logic through kit buffers
@@ -95,11 +100,11 @@ cbus7 dout7 vssd 100f
 cbus8 dout8 vssd 100f
 cbus9 dout9 vssd 100f
 
-.tran 0.1n {first+16*period}
+.tran 0.1n {first+32*period}
 
 .control
 set num_threads=1
-save clk_src vdda vddd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+save clk_src test_mode vdda vddd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 run
 
 let mid = v(vdda)[0] / 2
@@ -125,34 +130,69 @@ let word = word + 128 * (v(dout7) gt $threshold)
 let word = word + 256 * (v(dout8) gt $threshold)
 let word = word + 512 * (v(dout9) gt $threshold)
 
-* compare sample n with the bus a quarter period after rise n + shift
+* the word read a quarter period after rise r is sample r - shift, in the mode of rise r
+let test_first = 13
+let test_last = 22
 let code_errors = -1
+let test_errors = -1
 let latency = -1
+let latency_test = -1
 let fewest = 1e3
+let fewest_test = 1e3
 let shift = 1
 while shift lt 5
   let misses = 0
-  let n = 0
-  while n lt 12
+  let misses_test = 0
+  let r = 4
+  while r lt 32
+    let n = r - shift
     let stage1 = n - 7 * floor(n / 7)
     let flash = n - 16 * floor(n / 16)
-    let expected = 4 * (32 * stage1 + 8 * (6 - stage1) + flash)
-    let index = floor(($first + (n + shift + 0.25) * $period) / 0.1n + 0.5)
-    if abs(word[index] - expected) gt 0.5
-      let misses = misses + 1
+    let index = floor(($first + (r + 0.25) * $period) / 0.1n + 0.5)
+    if r ge test_first and r le test_last
+      let expected = 128 * stage1 + 16 * (6 - stage1) + flash
+      if abs(word[index] - expected) gt 0.5
+        let misses_test = misses_test + 1
+      end
+    else
+      let expected = 4 * (32 * stage1 + 8 * (6 - stage1) + flash)
+      if abs(word[index] - expected) gt 0.5
+        let misses = misses + 1
+      end
     end
-    let n = n + 1
+    let r = r + 1
   end
   if shift eq 3
     let code_errors = misses
+    let test_errors = misses_test
   end
   if misses lt fewest
     let fewest = misses
     let latency = shift
   end
+  if misses_test lt fewest_test
+    let fewest_test = misses_test
+    let latency_test = shift
+  end
   let shift = shift + 1
 end
+
+* the words read after the rises on either side of each mode change
+let before_on = word[floor(($first + (test_first - 0.75) * $period) / 0.1n + 0.5)]
+let after_on = word[floor(($first + (test_first + 0.25) * $period) / 0.1n + 0.5)]
+let before_off = word[floor(($first + (test_last + 0.25) * $period) / 0.1n + 0.5)]
+let after_off = word[floor(($first + (test_last + 1.25) * $period) / 0.1n + 0.5)]
+
 echo "code_errors = $&code_errors"
+echo "test_errors = $&test_errors"
 echo "latency_periods = $&latency"
+echo "latency_test_periods = $&latency_test"
+echo "test_on_rise = $&test_first"
+let test_off_rise = test_last + 1
+echo "test_off_rise = $&test_off_rise"
+echo "word_before_test_on = $&before_on"
+echo "word_after_test_on = $&after_on"
+echo "word_before_test_off = $&before_off"
+echo "word_after_test_off = $&after_off"
 .endc
 .end
