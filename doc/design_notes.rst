@@ -358,3 +358,12 @@ Ripple loss at ss_cold
 
 Steady common mode in the converter
    With the replica, the sharing switches and the SHA's CMFB phases changed, the adc bench still reads a worst steady common mode of 8.7 mV at tt and 8.6 mV at ss_cold over samples 16 to 63 (extracted OTA). Read from the same tt record, each stage's common mode at its reading time averages −2.0 mV for the SHA, −4.3 mV for MDAC1 and −2.4 mV for MDAC2, and moves from sample to sample over −5.5 to +1.3 mV, −8.7 to −1.6 mV and −6.0 to −0.1 mV. The spread hardly follows the size of the differential output (correlation −0.05 to −0.23), so it is not the CMFB's sense caps. Each stage's outputs carry a bank's kick of 64 to 113 mV of common mode at every strobe, and the sample-to-sample part may come from how much of that is left when the CMFB refreshes; this was not traced. The row stays in ``signoff/pending`` under ``common-mode``.
+
+Tester
+------
+
+Segment nearest mid-scale
+   The first cut took each stage-2 and flash level from the segment in which it sat nearest zero input. An MDAC1 output offset of 57 mV shifts the whole transfer by 14 mV at the input, and the tester then took f_m3 to f_m1 from segment (D1, D2) = (3, 4) instead of (3, 3) (``tests/tester.test``, case ``tester-mdac1-offset0.057``). The levels were right but came from a segment that holds fewer of them. The nearest segment is now the one nearest mid-scale in code, 32·D1 + 8·D2 against 96 + 24, and the input distance only breaks ties.
+
+Segments of one or two levels
+   With stage-1 level s1_p5 15 mV low and s2_m5 40 mV high, segment (6, 0) holds only f_p5 and f_p6 and is nearer mid-scale than (0, 0) and (6, 6). Its median is then the mean of its two levels, so a flash level 45 mV off read as 22.5 mV and was not flagged (case ``tester-bad-in-small-segment``). A segment that holds fewer than three levels now gives a level only where no larger segment holds it.

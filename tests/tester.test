@@ -165,6 +165,16 @@ foreach {offset inner} {0.057 {f_p4 {3 3}} -0.057 {f_m4 {3 3}}} {
     } -result {{} {} {}}
 }
 
+test tester-noise {1 mV rms of input noise moves no level by more than 12 mV at its stage's input} -body {
+    set result [tester::levels [ramp noise 0.001]]
+    set worst [tcl::mathfunc::max {*}[lmap deviation [dict get $result deviations] {expr {abs($deviation)}}]]
+    list [dict get $result flagged] [expr {$worst < 0.012}]
+} -result {{} 1}
+
+test tester-noise-bad {a flash level 40 mV off is flagged through 1 mV rms of input noise} -body {
+    dict get [tester::levels [ramp noise 0.001 seed 7 move {f_p1 0.04}]] flagged
+} -result f_p1
+
 test tester-inside-windows {levels just inside their windows are not flagged} -body {
     set result [tester::levels [ramp move {s1_p3 0.07 s1_m5 -0.07 s2_m1 0.07 s2_p5 -0.07 f_p3 0.035 f_m5 -0.035}]]
     dict get $result flagged

@@ -3,7 +3,7 @@
 namespace eval test_ramp {
     variable defaults {
         vref 0.6 from -0.63 to 0.63 step 5e-5 move {}
-        sha_offset 0 mdac1_offset 0 mdac2_offset 0
+        sha_offset 0 mdac1_offset 0 mdac2_offset 0 noise 0 seed 1
     }
 }
 
@@ -39,11 +39,15 @@ proc test_ramp::fired {value thresholds} {
     return $count
 }
 
-# test-mode bus word of one input: flip-around sha of gain 1, two stages of gain 4
+# test-mode bus word of one input: flip-around sha of gain 1, two stages of gain 4, and
+# gaussian noise of the given rms at the input
 proc test_ramp::word {input table options} {
     dict with options {}
     lassign $table first second flash
     set held [expr {$input + $sha_offset}]
+    if {$noise > 0} {
+        set held [expr {$held + $noise * sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1) * rand())}]
+    }
     set d1 [fired $held $first]
     set residue [expr {4.0 * $held - ($d1 - 3) * $vref + $mdac1_offset}]
     set d2 [fired $residue $second]
@@ -60,6 +64,7 @@ proc test_ramp::write {path args} {
     dict with options {}
     set table [thresholds $vref $move]
     set count [expr {int(round(($to - $from) / $step))}]
+    expr {srand($seed)}
     set lines {}
     for {set n 0} {$n <= $count} {incr n} {
         if {$n == 0} {
