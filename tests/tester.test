@@ -264,6 +264,7 @@ set garbles {
     one-field {lreplace $lines 2 2 "0.1"} {*line 3: '0.1' is not an input and a bus word}
     three-fields {lreplace $lines 2 2 "[lindex $lines 2] 7"} {*line 3: * is not an input and a bus word}
     text-input {lreplace $lines 2 2 "abc 5"} {*line 3: 'abc 5' is not an input and a bus word}
+    nan-input {lreplace $lines 2 2 "nan 5"} {*line 3: 'nan 5' is not an input and a bus word}
     fractional-word {lreplace $lines 2 2 "[lindex $lines 2 0] 5.5"} {*line 3: * is not an input and a bus word}
     word-high {lreplace $lines 4 4 "[lindex $lines 4 0] 1024"} {*line 5: bus word 1024 is outside 0 to 1023}
     word-negative {lreplace $lines 4 4 "[lindex $lines 4 0] -1"} {*line 5: bus word -1 is outside 0 to 1023}
