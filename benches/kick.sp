@@ -4,8 +4,8 @@ kick: the flash bank and SUB1 on MDAC2's real output, strobed by the clock gener
 .include $ROOT/spice/flash.spice
 
 .param period = {1/fclk}
-.param first_period = 1
-.param steps = 3
+.param first_period = 3
+.param steps = 4
 
 * the clock load of the sha and mdac1, which this bench leaves out, and of sub2
 .include $ROOT/benches/clock_loads.spice
@@ -29,21 +29,27 @@ xdecn vrefn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
 xdecm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=11
 xdeci vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=3
 
-* the common-mode error is applied by moving the ladder, not mdac2: the
-* references follow mdac2's output common mode as it was 3 ns before the
-* strobe before, less the error, so the error does not depend on the ota's own
-* offset. it is -20 mV for the first half of the run and +20 mV for the second
-bcm cm_now 0 v = (v(res2p) + v(res2n)) / 2
-vsample sample 0 pulse(0 1 {period - 3n} 0.1n 0.1n 2n {period})
-ssample cm_now cm_held sample 0 sampler
+* the common-mode error is applied by moving the ladder, not mdac2, so it does
+* not depend on the ota's own offset. mdac2's output common mode less the ladder
+* midpoint is held until 0.6 ns before each strobe, and 25 ns after the strobe the ladder
+* moves by its difference from the target, so the ladder is still at the strobe.
+* the midpoint sits a few mV off the references' mean, and that is corrected
+* too. the target is -20 mV for the first half of the run and +20 mV for the
+* second
+bapplied applied_now 0 v = (v(res2p) + v(res2n)) / 2 - v(tap8) - v(cm_error)
+vhold hold 0 pulse(0 1 {period - 1.2n} 0.1n 0.1n 0.9n {period})
+shold applied_now applied_held hold 0 sampler
 .model sampler sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
-ccm_held cm_held 0 1p
-rcm_held cm_held 0 1e15
-.ic v(cm_held)=0.8
+capplied_held applied_held 0 1p
+rapplied_held applied_held 0 1e15
+vupdate update 0 pulse(0 1 {25n} 0.1n 0.1n 4.8n {period})
+bupdate 0 shift i = v(update) * 1n * v(applied_held) / 4.9n
+cshift shift 0 1n
+rshift shift 0 1e12
 verror cm_error 0 pwl(0 -0.02 {(first_period + 4 * steps + 0.5) * period} -0.02 {(first_period + 4 * steps + 0.5) * period + 1n} 0.02)
-bshift shift 0 v = v(cm_held) - 0.8 - v(cm_error)
 
-* clock, reset for the first half period
+* clock, reset for the first half period; mdac2's output common mode then takes three
+* periods to settle within a few mV of its steady level at ss_cold
 vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.5n} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pulse({vdd} 0 {0.5 * period} 1n 1n 1 2)
@@ -88,15 +94,15 @@ cshan shan vssa 420f
 xsub1 shap shan tap3 tap5 tap7 tap9 tap11 tap13 lat2 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 vdda vssa subadc
 
 * successive approximation of one unit's trip point, one decision a period.
-* each search takes three periods; its first sets the flash input to the unit's
-* nominal threshold, and the next two step it by 24 and 12 mV against the
-* decision of the strobe that ended the period before. searches 0 to 3 take the
-* units at m = +7, -7, +1 and -1, and 4 to 7 repeat them at the other sign of
-* the error.
+* each search takes four periods. the first sets the flash input to the unit's
+* nominal threshold, and its decision is not used: it lets the ladder take up
+* the common mode of the new input. the second decides at the nominal threshold
+* and the next two step it by 24 and 12 mV against the decision of the strobe
+* that ended the period before. searches 0 to 3 take the units at m = +7, -7, +1
+* and -1, and 4 to 7 repeat them at the other sign of the error.
 * the brackets are 12 mV wide and one of their edges sits at 36 mV, so a trip
-* error past it reads 42 mV. the midpoint is within 6 mV of the trip point, and
-* the row's verdict can only err on the failing side, for an error between 36
-* and 37.5 mV; a fourth step per search took the run past its cpu budget
+* error past it reads 42 mV; the row takes the bracket edge farthest from the
+* threshold, so it can only err on the failing side
 vwindow window 0 pulse(0 1 {10n} 1n 1n 10n {period})
 rwindow window 0 1meg
 bperiod count 0 v = floor((time - 5n) / {period}) - {first_period}
@@ -107,7 +113,7 @@ bnominal nominal 0 v = v(unit) < 0.5 ? v(tap15) - v(tap1) : v(unit) < 1.5 ? v(ta
 + v(unit) < 2.5 ? v(tap9) - v(tap7) : v(tap7) - v(tap9)
 bdecision decision 0 v = v(unit) < 0.5 ? v(d3_14) : v(unit) < 1.5 ? v(d3_0) : v(unit) < 2.5 ? v(d3_8) : v(d3_6)
 bsar 0 target i = v(window) * (v(search) < 0 || v(search) > 7.5 ? 0 : v(stepno) < 0.5 ? 1n * (v(nominal) - v(target)) / 0.5n :
-+ 1n * (v(decision) > {vdd / 2} ? -0.024 : 0.024) * pow(2, 1 - v(stepno)) / 11n)
++ v(stepno) < 1.5 ? 0 : 1n * (v(decision) > {vdd / 2} ? -0.024 : 0.024) * pow(2, 2 - v(stepno)) / 11n)
 ctarget target 0 1n
 rtarget target 0 1e12
 
@@ -120,7 +126,7 @@ rres1n res1n_source res1n 50
 vperiod period_node 0 {period}
 rperiod period_node 0 1meg
 
-.save v(nominal) v(lat2) v(ph2) v(res2p) v(res2n) v(tap1) v(tap7) v(tap8) v(tap9) v(tap15) v(cm_error)
+.save v(shift) v(nominal) v(lat2) v(ph2) v(res2p) v(res2n) v(tap1) v(tap7) v(tap8) v(tap9) v(tap15) v(cm_error)
 + v(d3_0) v(d3_6) v(d3_8) v(d3_14) v(vdda)
 + v(xflash.x14.ginp) v(xflash.x14.ginn) v(xflash.x14.grefp) v(xflash.x14.grefn)
 
@@ -133,8 +139,8 @@ set num_threads=1
 let period = @vperiod[dc]
 let supply = @vdda[dc]
 let half = supply / 2
-let first = 1
-let steps = 3
+let first = 3
+let steps = 4
 * the last decision is read 5 ns after its strobe, a few ns into the period
 let stop = (first + 8 * steps) * period + 20n
 * trtol 1, because the default of 7 moves the outer trip points by up to 15 mV
@@ -148,6 +154,8 @@ let offset = cm - v(tap8)
 let gate_lag = v(xflash.x14.ginp) - v(xflash.x14.ginn) - diff
 let gate_split = (v(xflash.x14.ginp) + v(xflash.x14.ginn) - v(xflash.x14.grefp) - v(xflash.x14.grefn)) / 2
 let worst_trip = 0
+let worst_applied = 0
+let counted = steps - 1
 let worst_dip = 0
 let worst_split = 0
 let worst_lag = 0
@@ -160,8 +168,8 @@ let k = 0
 foreach unit d3_14 d3_0 d3_8 d3_6 d3_14 d3_0 d3_8 d3_6
   let low_side = -10
   let high_side = 10
-  let s = 0
-  repeat $&steps
+  let s = 1
+  repeat $&counted
     let after = (first + 1 + k * steps + s) * period - 10n
     meas tran strobe_at when v(lat2)=0.4 rise=1 td=$&after
     if strobe_at lt after
@@ -174,6 +182,12 @@ foreach unit d3_14 d3_0 d3_8 d3_6 d3_14 d3_0 d3_8 d3_6
     meas tran input find diff at=$&before
     meas tran level find cm at=$&before
     meas tran error find offset at=$&before
+    meas tran target_now find v(cm_error) at=$&before
+    let applied_off = 1000 * (error - target_now)
+    echo "search $&k, strobe $&s: applied error $&applied_off mV from its target"
+    if abs(error - target_now) gt worst_applied
+      let worst_applied = abs(error - target_now)
+    end
     meas tran lowest min cm from=$&strobe_at to=$&window_end
     meas tran split_low min gate_split from=$&before to=$&window_end
     meas tran split_high max gate_split from=$&before to=$&window_end
@@ -219,17 +233,20 @@ foreach unit d3_14 d3_0 d3_8 d3_6 d3_14 d3_0 d3_8 d3_6
     let low_side = high_side - 0.012
     echo "search $&k on $unit: trip point below its window"
   end
-  let after = (first + 1 + k * steps) * period - 10n
+  let after = (first + 2 + k * steps) * period - 10n
   meas tran strobe_at when v(lat2)=0.4 rise=1 td=$&after
   let before = strobe_at - 0.05n
   meas tran threshold find v(nominal) at=$&before
   meas tran applied find v(cm_error) at=$&before
-  let trip = 1000 * ((low_side + high_side) / 2 - threshold)
-  let bracket = 1000 * (high_side - low_side)
+  let trip_low = 1000 * (low_side - threshold)
+  let trip_high = 1000 * (high_side - threshold)
   let applied_mv = 1000 * applied
-  echo "search $&k, $unit at $&applied_mv mV of common-mode error: trip error $&trip mV within $&bracket mV"
-  if abs(trip) gt abs(worst_trip)
-    let worst_trip = trip
+  echo "search $&k, $unit at $&applied_mv mV of common-mode error: trip point $&trip_low to $&trip_high mV from its threshold"
+  if abs(trip_low) gt abs(worst_trip)
+    let worst_trip = trip_low
+  end
+  if abs(trip_high) gt abs(worst_trip)
+    let worst_trip = trip_high
   end
   let k = k + 1
 end
@@ -245,6 +262,11 @@ let gate_lag_mv = 1000 * worst_lag
 let main_after_strobe_ns = 1e9 * (main_fall - strobe_mid)
 let cm_error_min_mv = 1000 * cm_least
 let cm_error_max_mv = 1000 * cm_most
+let applied_error_mv = 1000 * worst_applied
+if worst_applied gt 0.003
+  echo "error: the applied common-mode error is $&applied_error_mv mV from its target at a strobe"
+  quit 1
+end
 echo "trip_error_mv = $&worst_trip"
 echo "cm_dip_mv = $&cm_dip_mv"
 echo "gate_split_mv = $&gate_split_mv"
@@ -252,5 +274,6 @@ echo "gate_lag_mv = $&gate_lag_mv"
 echo "main_after_strobe_ns = $&main_after_strobe_ns"
 echo "cm_error_min_mv = $&cm_error_min_mv"
 echo "cm_error_max_mv = $&cm_error_max_mv"
+echo "applied_error_mv = $&applied_error_mv"
 .endc
 .end
