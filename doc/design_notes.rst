@@ -212,6 +212,9 @@ KLU on the kick bench
 Common-mode error in the kick bench
    MDAC2's output common mode starts at VCM after reset and drifts by its own error, about −9 mV at tt, over some ten periods, so an offset on MDAC2's VCM pin gave the bank −14 to −29 mV instead of −20 mV. The bench now moves the ladder instead. Its references follow MDAC2's output common mode as it was 3 ns before the previous strobe, less the error under test, so the error no longer depends on the OTA's own offset. At tt the decisions see −22.6 and +17.5 mV, because the common mode falls by about 2.5 mV in the last 3 ns before the strobe, and the first decision after a large step of the input sees up to 8 mV more.
 
+Applied common-mode error in the kick bench
+   The references followed MDAC2's output common mode as held 3 ns before the previous strobe, and the decisions saw −30.8 and +18.2 mV at tt against ±20 mV, and −60.0 and +21.4 mV at ff_cold (CI run of 9ef51fc). At tt the held value was within 0.6 mV of the common mode at the strobe, but the ladder midpoint sat about 5.6 mV above the mean of the references at every strobe, and the first decision after the input stepped from m = +7 to m = −7 saw about 5 mV more, because the common mode falls with a large negative output. The bench now holds the applied error (MDAC2's output common mode less the midpoint, less the target) until 0.6 ns before each strobe, and 25 ns after the strobe moves the ladder by that amount, so the midpoint is corrected and the ladder is still at the next strobe. Each search opens with one period at its nominal threshold whose decision is not used. The run stops with an error if a decision sees more than 3 mV from the target. With one settling period after reset the first search still read 3.07 mV off at ff_cold and 22.2 mV at ss_cold, where MDAC2's common mode was still settling, so three periods now follow reset. The bench then reads at most 1.21 mV from the target at tt, 2.03 mV at ss_hot, 1.83 mV at ss_cold and 1.06 mV at ff_cold, in 35 periods (``signoff sim``, extracted OTA, schematic comparators). The worst bracket edge is 13.0, 14.0, 13.3 and 12.7 mV from its threshold.
+
 Outer flash units and the common-mode error
    With the output common mode 20 mV off the ladder midpoint, the m = 7 unit of the landed comparator trips at +35.9 mV (mean of 20 samples) when the error is negative and at −46.4 mV when it is positive, with a sigma of 8.8 mV, at tt (comparator bench, schematic). At ss_cold the means are +34.6 and −47.2 mV with the same sigma. The m = 0 unit stays within 0.8 mV on average, with a sigma of 4.0 to 4.6 mV. On MDAC2's real output (kick bench, tt, extracted OTA) the units at m = ±7 read ±43.0 mV at −20 mV and ∓39.0 mV at +20 mV, and those at m = ±1 read ±17.1 and ∓11.0 mV. For m of 3 or more either side the tap difference of m·Vref/8 steers both pairs completely, so the devices at the low tap and the low input are off and the unit compares the high input with the high tap alone. The trip point then moves by twice the common-mode error.
 
@@ -367,3 +370,6 @@ Segment nearest mid-scale
 
 Segments of one or two levels
    With stage-1 level s1_p5 15 mV low and s2_m5 40 mV high, segment (6, 0) holds only f_p5 and f_p6 and is nearer mid-scale than (0, 0) and (6, 6). Its median is then the mean of its two levels, so a flash level 45 mV off read as 22.5 mV and was not flagged (case ``tester-bad-in-small-segment``). A segment that holds fewer than three levels now gives a level only where no larger segment holds it.
+
+Design targets after the split tails
+   The plan's 5 mV budget for the steady output common mode and its third strobe rule (a common-mode kick within 20 mV on the shared node and between a unit's gate pairs) were sized for a comparator with one shared tail, whose trip point moves with the common-mode error. With a tail for each pair the trip point follows neither, so both are design targets and no longer rows. The converter is judged on its decisions instead: the ``decision_error_flash`` and ``decision_error_sub`` rows hold, for every record, the largest distance from its threshold of any decision that disagrees with its held input, to half a flash LSB and to Vref/8. The misses stand as they were measured. The worst stage sits 15.2 mV from VCM at ff_cold, 12.5 mV at tt and 10.8 mV at ss_hot and ss_cold over samples 16 to 63, and 27.9 mV at 20 MS/s (``adc``, extracted OTA, ``xtrtol=2``, CI run of 9ef51fc). The bank dips MDAC2's output common mode by 60 to 85 mV at tt and the slow corners and 111 mV at ff_cold, and parts the m = 7 unit's gate pairs by 34 to 37 mV at the four corners (``kick``, extracted OTA, schematic comparators, ``signoff sim`` of the present bench). The comparator bench at the 20 MS/s common-mode error of either sign reads a worst nominal trip error of −2.2 mV at tt.
