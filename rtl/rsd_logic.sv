@@ -51,10 +51,10 @@ module rsd_logic (
 
   assign code = {stage1_count, 5'b0} + {2'b0, stage2_count, 3'b0} + {4'b0, ones15(stage3_raw)};
 
-  // test_mode is not decoded in this release: the raw-decision mux comes
-  // later, and until then the bus carries the corrected code in both modes
+  // test mode puts the aligned stage counts on the bus in place of their sum
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) dout <= '0;
-    else        dout <= {code, 2'b00};
+    if (!rst_n)         dout <= '0;
+    else if (test_mode) dout <= {stage1_count, stage2_count, ones15(stage3_raw)};
+    else                dout <= {code, 2'b00};
 
 endmodule
