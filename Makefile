@@ -2,8 +2,8 @@ XSCHEMRC := cells/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 
-.PHONY: all netlists logic layout doc clean
-all: netlists logic layout
+.PHONY: all netlists logic model layout doc clean
+all: netlists logic model layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -17,6 +17,14 @@ logic: build/logic/rsd_logic.vvp
 build/logic/rsd_logic.vvp: rtl/rsd_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# the real-number model around the logic's own rtl
+MODEL := model/parameters.sv model/sha.sv model/subadc.sv model/mdac.sv model/flash.sv model/yanpipe.sv model/driver.sv
+model: build/model/model.vvp
+
+build/model/model.vvp: $(MODEL) rtl/rsd_logic.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL) rtl/rsd_logic.sv
 
 # magic exits 0 after a script error, so the log and both cells are checked
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -45,13 +53,13 @@ clean:
 	rm -rf build
 
 .PHONY: sim test unit crossings
-sim: netlists logic layout
+sim: netlists logic model layout
 	signoff sim signoff/yanpipe.toml adc --corner tt
 
 unit:
 	for test in tests/*.test; do tclsh $$test || exit 1; done
 
-test: netlists logic layout
+test: netlists logic model layout
 	tclsh tests/run.tcl
 
 # each block's short bench at the crossing corners; outside CI, results go to doc/crossings.rst
