@@ -76,28 +76,30 @@ cwr2n res2n vssa 30f
 + v(xsha.xp)=1.0 v(xsha.xn)=1.0 v(xmdac1.xp)=1.0 v(xmdac1.xn)=1.0 v(xmdac2.xp)=1.0 v(xmdac2.xn)=1.0
 
 * the switched-capacitor cmfb leaves cmc without a dc path, so each cmc follows its
-* settled level through 1e9 H, which is open above a millihertz
+* settled level through 1e6 H, whose current holds over the transient's 400 ns. 1e9 H, open
+* above a millihertz, made the transient's newton steps ill-conditioned: one ss_cold sample in
+* 20 stopped at its first time point, and the others took 2.4 times the iterations
 ecm_sha cmx_sha 0 vol='v(xsha.vcmref) + (v(shap) + v(shan)) / 2 - v(vcm)'
-lcm_sha cmx_sha xsha.cmc 1e9
+lcm_sha cmx_sha xsha.cmc 1e6
 ecm_m1 cmx_m1 0 vol='v(xmdac1.vcmref) + (v(res1p) + v(res1n)) / 2 - v(vcm)'
-lcm_m1 cmx_m1 xmdac1.cmc 1e9
+lcm_m1 cmx_m1 xmdac1.cmc 1e6
 ecm_m2 cmx_m2 0 vol='v(xmdac2.vcmref) + (v(res2p) + v(res2n)) / 2 - v(vcm)'
-lcm_m2 cmx_m2 xmdac2.cmc 1e9
+lcm_m2 cmx_m2 xmdac2.cmc 1e6
 
-* each floating summing node gets its dc level 0.2 V above its own output through 1e9 H,
+* each floating summing node gets its dc level 0.2 V above its own output through 1e6 H,
 * so every ota sits at unity dc feedback in its real bias
 vsp_sha sp_sha shap dc 0.2
-lsp_sha sp_sha xsha.xp 1e9
+lsp_sha sp_sha xsha.xp 1e6
 vsn_sha sn_sha shan dc 0.2
-lsn_sha sn_sha xsha.xn 1e9
+lsn_sha sn_sha xsha.xn 1e6
 vsp_m1 sp_m1 res1p dc 0.2
-lsp_m1 sp_m1 xmdac1.xp 1e9
+lsp_m1 sp_m1 xmdac1.xp 1e6
 vsn_m1 sn_m1 res1n dc 0.2
-lsn_m1 sn_m1 xmdac1.xn 1e9
+lsn_m1 sn_m1 xmdac1.xn 1e6
 vsp_m2 sp_m2 res2p dc 0.2
-lsp_m2 sp_m2 xmdac2.xp 1e9
+lsp_m2 sp_m2 xmdac2.xp 1e6
 vsn_m2 sn_m2 res2n dc 0.2
-lsn_m2 sn_m2 xmdac2.xn 1e9
+lsn_m2 sn_m2 xmdac2.xn 1e6
 
 .control
 set num_threads=1

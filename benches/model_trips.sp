@@ -119,15 +119,15 @@ let steps = @vsteps[dc]
 * the last decision of the lat2 units is read 5 ns after their seventh strobe
 let stop = steps * period + 10n
 save v(lat1) v(lat2)
-+ v(xs1_0.p) v(xs1_0.n) v(s1_0) v(xs1_1.p) v(xs1_1.n) v(s1_1) v(xs1_2.p) v(xs1_2.n) v(s1_2)
-+ v(xs1_3.p) v(xs1_3.n) v(s1_3) v(xs1_4.p) v(xs1_4.n) v(s1_4) v(xs1_5.p) v(xs1_5.n) v(s1_5)
-+ v(xs2_0.p) v(xs2_0.n) v(s2_0) v(xs2_1.p) v(xs2_1.n) v(s2_1) v(xs2_2.p) v(xs2_2.n) v(s2_2)
-+ v(xs2_3.p) v(xs2_3.n) v(s2_3) v(xs2_4.p) v(xs2_4.n) v(s2_4) v(xs2_5.p) v(xs2_5.n) v(s2_5)
-+ v(xf_0.p) v(xf_0.n) v(f_0) v(xf_1.p) v(xf_1.n) v(f_1) v(xf_2.p) v(xf_2.n) v(f_2)
-+ v(xf_3.p) v(xf_3.n) v(f_3) v(xf_4.p) v(xf_4.n) v(f_4) v(xf_5.p) v(xf_5.n) v(f_5)
-+ v(xf_6.p) v(xf_6.n) v(f_6) v(xf_7.p) v(xf_7.n) v(f_7) v(xf_8.p) v(xf_8.n) v(f_8)
-+ v(xf_9.p) v(xf_9.n) v(f_9) v(xf_10.p) v(xf_10.n) v(f_10) v(xf_11.p) v(xf_11.n) v(f_11)
-+ v(xf_12.p) v(xf_12.n) v(f_12) v(xf_13.p) v(xf_13.n) v(f_13) v(xf_14.p) v(xf_14.n) v(f_14)
++ v(xs1_0.offset) v(s1_0) v(xs1_1.offset) v(s1_1) v(xs1_2.offset) v(s1_2)
++ v(xs1_3.offset) v(s1_3) v(xs1_4.offset) v(s1_4) v(xs1_5.offset) v(s1_5)
++ v(xs2_0.offset) v(s2_0) v(xs2_1.offset) v(s2_1) v(xs2_2.offset) v(s2_2)
++ v(xs2_3.offset) v(s2_3) v(xs2_4.offset) v(s2_4) v(xs2_5.offset) v(s2_5)
++ v(xf_0.offset) v(f_0) v(xf_1.offset) v(f_1) v(xf_2.offset) v(f_2)
++ v(xf_3.offset) v(f_3) v(xf_4.offset) v(f_4) v(xf_5.offset) v(f_5)
++ v(xf_6.offset) v(f_6) v(xf_7.offset) v(f_7) v(xf_8.offset) v(f_8)
++ v(xf_9.offset) v(f_9) v(xf_10.offset) v(f_10) v(xf_11.offset) v(f_11)
++ v(xf_12.offset) v(f_12) v(xf_13.offset) v(f_13) v(xf_14.offset) v(f_14)
 + v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11)
 + v(tap12) v(tap13) v(tap14) v(tap15)
 
@@ -139,8 +139,9 @@ rusage all
 let period = @vperiod[dc]
 let steps = @vsteps[dc]
 
-* every decision with the input 1 ns before its strobe and the threshold from the taps there;
-* a strobe's decision is read 5 ns after it
+* every decision with the unit's input less its threshold from the taps, 1 ns before its
+* strobe, which is the search's own offset node; the taps' own levels move by about 0.2 mV
+* once the strobes run, and the input follows them. a strobe's decision is read 5 ns after it
 let supply = @vdda[dc]
 let half = supply / 2
 echo "trip_supply_v = $&supply"
@@ -159,10 +160,9 @@ foreach group lat2 lat1
     let before = strobe_at - 1n
     let settled = strobe_at + 5n
     foreach unit $units
-      let difference = v(x{$unit}.p) - v(x{$unit}.n)
-      meas tran input find difference at=$&before
+      meas tran offset find v(x{$unit}.offset) at=$&before
       meas tran decided find v($unit) at=$&settled
-      echo "trial $unit $&s $&input $&decided"
+      echo "trial $unit $&s $&offset $&decided"
     end
     let s = s + 1
   end

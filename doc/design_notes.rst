@@ -358,3 +358,24 @@ Ripple loss at ss_cold
 
 Steady common mode in the converter
    With the replica, the sharing switches and the SHA's CMFB phases changed, the adc bench still reads a worst steady common mode of 8.7 mV at tt and 8.6 mV at ss_cold over samples 16 to 63 (extracted OTA). Read from the same tt record, each stage's common mode at its reading time averages −2.0 mV for the SHA, −4.3 mV for MDAC1 and −2.4 mV for MDAC2, and moves from sample to sample over −5.5 to +1.3 mV, −8.7 to −1.6 mV and −6.0 to −0.1 mV. The spread hardly follows the size of the differential output (correlation −0.05 to −0.23), so it is not the CMFB's sense caps. Each stage's outputs carry a bank's kick of 64 to 113 mV of common mode at every strobe, and the sample-to-sample part may come from how much of that is left when the CMFB refreshes; this was not traced. The row stays in ``signoff/pending`` under ``common-mode``.
+
+Model bench
+-----------
+
+DC feedback of the stage circuit
+   The stage circuit first held each summing node and each ``cmc`` on its settled level through 1e9 H, as the phase frame does. In the 20-sample run at ss_cold, sample 8 stopped at the transient's first time point (timestep too small at the branch of the MDAC2 feedback source) and wrote no figure, and every other sample took about 1,120 Newton iterations for the transient. With 1e6 H, whose current holds over the 400 ns transient, sample 8 runs, sample 2 gives the same offsets and steps to six digits, and its transient takes 466 iterations (``signoff sim``, ss_cold). Gear integration with 1e9 H also ran sample 8, at 19 % more iterations.
+
+KLU in the stage circuit
+   With ``.options klu`` the stage circuit's transient took 212 CPU-s and 137,564 iterations against 8.3 s and 2,536 without it (one ss_cold sample, the first form of the transient with nine DAC transitions), so that circuit uses the default solver. The trip-point circuit keeps KLU.
+
+DAC steps in large signal
+   Each step is now the output change as a unit moves between −Vref, VCM and +Vref in amplify, instead of an AC analysis of each unit alone, which solved the operating point once for each unit (about 780 iterations of gmin stepping each). On one ss_cold sample the large-signal steps read 0.025 to 0.03 % below the AC ones, the OTA's finite gain at 0.6 V of output.
+
+Trip-point search windows
+   Square 10 ns windows with 0.1 ns edges took about 370 of the trip circuit's 926 time points. Windows of sin² shape halved the time points, but the trapezoidal rule left their steps 2 to 4 % short, and a search whose decisions all fell on one side then ended with a bracket of 1.48 mV. Triangle windows of 10 ns edges, whose corners are breakpoints, give brackets of 0.72 to 0.78 mV. The three shapes cost nearly the same, 4,040 to 4,280 iterations, because the strobes set the cost, not the time points.
+
+Taps under running strobes
+   The taps sit up to 0.2 mV from their operating-point levels once the strobes run, and each unit's input follows them. Taken as inputs against the taps' last levels, the brackets spread from 0.53 to 0.90 mV (20 samples, ss_cold). The trials are now the search's own offset node, the input less its threshold at that instant.
+
+Clocked MDAC transfers
+   At tt without mismatch the clocked circuit gives MDAC1 a gain 0.19 % above its static gain of 3.999 and MDAC2 one 0.49 % below it (hand run of the adc-side block decks with the header and cells of ``signoff sim`` run folders). The level that MDAC1 holds reads 0.175 % above its source's at the instant its top plate opens. The cause of either was not traced.

@@ -41,10 +41,11 @@ proc model::units {} {
     return $units
 }
 
-# user and system time of this Tcl process, from the kernel's tick counts
+# user and system time of this Tcl process, from the kernel's tick counts (fields 14 and 15
+# of its stat line, counted after the command name in parentheses)
 proc model::own_cpu_seconds {} {
-    set fields [split [string range [converter::slurp /proc/[pid]/stat] \
-        [expr {[string last ) [converter::slurp /proc/[pid]/stat]] + 2}] end]]
+    set line [converter::slurp /proc/[pid]/stat]
+    set fields [split [string range $line [string last ) $line]+2 end]]
     expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}
 }
 
@@ -196,8 +197,9 @@ proc model::tester_error {found levels} {
     return $worst
 }
 
-# trip point, bracket and nominal threshold of every unit from the trial lines of a trips run;
-# a decision is read against half the supply
+# trip point, bracket and nominal threshold of every unit from the trial lines of a trips run,
+# each trial the unit's input less its threshold from the taps at that instant; a decision is
+# read against half the supply, and the threshold is that of the taps' last levels
 proc model::trip_points {log} {
     set text [converter::slurp $log]
     if {![regexp -line {^trip_supply_v = (\S+)$} $text -> supply] || ![string is double -strict $supply]} {
@@ -206,14 +208,14 @@ proc model::trip_points {log} {
     set trials [dict create]
     set taps [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^trial (\S+) (\S+) (\S+) (\S+)\s*$} $line -> unit step input decided]} {
-            if {![string is double -strict $input] || ![string is double -strict $decided]} {
+        if {[regexp {^trial (\S+) (\S+) (\S+) (\S+)\s*$} $line -> unit step offset decided]} {
+            if {![string is double -strict $offset] || ![string is double -strict $decided]} {
                 error "$log: '$line' is not a trial"
             }
             if {abs($decided - $supply / 2.0) < 0.3 * $supply} {
                 error "$log: $unit made no decision at trial $step ($decided V)"
             }
-            dict lappend trials $unit [list $input [expr {$decided > $supply / 2.0}]]
+            dict lappend trials $unit [list $offset [expr {$decided > $supply / 2.0}]]
         } elseif {[regexp {^tap (\d+) (\S+)\s*$} $line -> k level]} {
             if {![string is double -strict $level]} {
                 error "$log: '$line' is not a tap level"
@@ -237,22 +239,22 @@ proc model::trip_points {log} {
         set low -Inf
         set high Inf
         foreach trial [dict get $trials $key] {
-            lassign $trial input above
-            if {$above && $input < $high} {
-                set high $input
-            } elseif {!$above && $input > $low} {
-                set low $input
+            lassign $trial offset above
+            if {$above && $offset < $high} {
+                set high $offset
+            } elseif {!$above && $offset > $low} {
+                set low $offset
             }
         }
         if {$low == -Inf || $high == Inf} {
             error "$log: $key decided the same way at every trial, so its trip point lies outside the search"
         }
         if {$low >= $high} {
-            error "$log: $key decided above [format %.4f $high] V and below [format %.4f $low] V"
+            error "$log: $key decided above [format %.4f $high] V and below [format %.4f $low] V off its threshold"
         }
         set nominal [expr {[dict get $taps [expr {8 + $m}]] - [dict get $taps [expr {8 - $m}]]}]
         dict set result ${bank}_$bit [dict create \
-            trip [expr {($low + $high) / 2.0}] bracket [expr {$high - $low}] nominal $nominal]
+            trip [expr {$nominal + ($low + $high) / 2.0}] bracket [expr {$high - $low}] nominal $nominal]
     }
     return $result
 }
@@ -343,14 +345,18 @@ proc model::clocked_transfers {log vref} {
     return $result
 }
 
-# the model's parameters from the log of a block run in folder, written to path. The sha gain
-# is taken as 1 and the noise as 0. A static run gives each mdac its mim ratios and ota offset
-# with no settling error. A clocked run keeps the static gain, and its settling error is the
-# share of that gain which the clocked transfer loses, so that the model's dac steps and
-# offset, scaled by it, give the clocked transfer's own steps and intercept
-proc model::parameters {folder path} {
+# the model's parameters from the log of a block run in folder, written to path (parameters.txt
+# in folder unless given). The sha gain is taken as 1 and the noise as 0. A static run gives
+# each mdac its mim ratios and ota offset with no settling error. A clocked run keeps the
+# static gain, and its settling error is the share of that gain which the clocked transfer
+# loses, so that the model's dac steps and offset, scaled by it, give the clocked transfer's
+# own steps and intercept
+proc model::parameters {folder {path {}}} {
     variable sha_beta
     variable mdac_beta
+    if {$path eq ""} {
+        set path [file join $folder parameters.txt]
+    }
     set log [file join $folder deck.log]
     set values [noise::read_values $log]
     set vref [noise::figure $values vref_v $log]

@@ -6,7 +6,8 @@ namespace eval model_log {
 }
 
 # the trial lines of a seven-step search of every unit, each unit's trip point offset from its
-# nominal threshold by the error given for its key (sub1_0 .. flash_14), in volts
+# nominal threshold by the error given for its key (sub1_0 .. flash_14), in volts; each trial
+# gives the input less the threshold
 proc model_log::trials {errors} {
     variable supply
     variable vref
@@ -18,7 +19,7 @@ proc model_log::trials {errors} {
         set input $nominal
         for {set s 1} {$s <= 7} {incr s} {
             set above [expr {$input > $trip}]
-            lappend lines "trial ${prefix}_$bit $s $input [expr {$above ? $supply : 1e-6}]"
+            lappend lines "trial ${prefix}_$bit $s [expr {$input - $nominal}] [expr {$above ? $supply : 1e-6}]"
             set input [expr {$input + ($above ? -1 : 1) * 0.024 * 2.0 ** (1 - $s)}]
         }
     }
