@@ -4,7 +4,6 @@ model stages: ota offsets and mim ratios of the sha holding and both mdacs ampli
 
 * every operating point here needs gmin stepping, so ngspice's plain newton pass is skipped
 .options noopiter
-.csparam supply = {vdd}
 
 vdda vdda_source 0 {vdd}
 rdda vdda_source vdda 0.2
@@ -60,6 +59,7 @@ rd5 d5_source d5 50
 vsettle settle_node 0 {settle}
 rsettle settle_node 0 1meg
 
+* mdac2 takes the quiet input, because its input switches are open while it amplifies
 xsha vinp vinn shap shan lo hi lo hi hi lo vcm vcmi ib_sha lo vdda vssa sha
 xmdac1 shap shan res1p res1n d0 d1 d2 d3 d4 d5 lo hi lo hi hi lo
 + vrefp vrefn vcm vcmi ib_mdac1 lo vdda vssa mdac
@@ -76,9 +76,9 @@ cwr2n res2n vssa 30f
 + v(xsha.xp)=1.0 v(xsha.xn)=1.0 v(xmdac1.xp)=1.0 v(xmdac1.xn)=1.0 v(xmdac2.xp)=1.0 v(xmdac2.xn)=1.0
 
 * the switched-capacitor cmfb leaves cmc without a dc path, so each cmc follows its
-* settled level through 1e6 H, whose current holds over the transient's 400 ns. 1e9 H, open
-* above a millihertz, made the transient's newton steps ill-conditioned: one ss_cold sample in
-* 20 stopped at its first time point, and the others took 2.4 times the iterations
+* settled level through 1e6 H, whose current holds over the transient's 400 ns; with 1e9 H
+* the transient's newton steps were ill-conditioned, and one ss_cold sample in 20 stopped at
+* its first time point
 ecm_sha cmx_sha 0 vol='v(xsha.vcmref) + (v(shap) + v(shan)) / 2 - v(vcm)'
 lcm_sha cmx_sha xsha.cmc 1e6
 ecm_m1 cmx_m1 0 vol='v(xmdac1.vcmref) + (v(res1p) + v(res1n)) / 2 - v(vcm)'

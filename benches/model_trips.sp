@@ -34,8 +34,9 @@ cwlat1 lat1 vssa 30f
 * threshold from the taps, about the ladder midpoint, and after each decision a window
 * steps it against that decision by 24 mV, then 12 mV and so on down to 0.75 mV; seven
 * decisions reach 47 mV either side and leave a 0.75 mV bracket. each window is a triangle
-* from 10 to 30 ns after its strobe, of unit height and 10 ns area, which the trapezoidal
-* rule integrates exactly; square windows with 0.1 ns edges cost half the run's time points
+* from 10 to 30 ns after its strobe, of unit height and 10 ns area, whose corners are
+* breakpoints, so every step lands within 0.2 %; windows of sin^2 shape left the steps 2 to
+* 4 % short, and square ones with 0.1 ns edges took half the run's time points
 vwindow2 window2 0 pulse(0 1 10n 10n 10n 1p {period})
 rwindow2 window2 0 1meg
 vwindow1 window1 0 pulse(0 1 {period / 2 + 10n} 10n 10n 1p {period})
