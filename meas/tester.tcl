@@ -60,7 +60,8 @@ proc tester::read_ramp {path vref} {
         if {[string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
         lassign $fields input word
-        if {[llength $fields] != 2 || ![string is double -strict $input]
+        # the negated comparison also refuses nan and inf, which string is double accepts
+        if {[llength $fields] != 2 || ![string is double -strict $input] || !($input > -1e3 && $input < 1e3)
                 || ![string is integer -strict $word]} {
             error "$path line $number: '$line' is not an input and a bus word"
         }

@@ -25,6 +25,7 @@ module rsd_logic (
   logic [14:0] stage3_raw;
   logic [2:0]  stage1_count;
   logic [2:0]  stage2_count;
+  logic [3:0]  flash_count;
   logic [7:0]  code;
 
   // stage 1 settles after the falling edge, so it is taken on the next rise
@@ -49,12 +50,13 @@ module rsd_logic (
       stage2_count <= ones6(stage2_raw);
     end
 
-  assign code = {stage1_count, 5'b0} + {2'b0, stage2_count, 3'b0} + {4'b0, ones15(stage3_raw)};
+  assign flash_count = ones15(stage3_raw);
+  assign code = {stage1_count, 5'b0} + {2'b0, stage2_count, 3'b0} + {4'b0, flash_count};
 
-  // test mode puts the aligned stage counts on the bus in place of their sum
+  // test mode puts the three counts on the bus in place of their sum, with the same latency
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)         dout <= '0;
-    else if (test_mode) dout <= {stage1_count, stage2_count, ones15(stage3_raw)};
+    else if (test_mode) dout <= {stage1_count, stage2_count, flash_count};
     else                dout <= {code, 2'b00};
 
 endmodule
