@@ -18,14 +18,6 @@ build/logic/rsd_logic.vvp: rtl/rsd_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
-# the real-number model around the logic's own rtl
-MODEL := model/parameters.sv model/sha.sv model/subadc.sv model/mdac.sv model/flash.sv model/yanpipe.sv model/driver.sv
-model: build/model/model.vvp
-
-build/model/model.vvp: $(MODEL) rtl/rsd_logic.sv
-	@mkdir -p build/model
-	iverilog -g2012 -o $@ $(MODEL) rtl/rsd_logic.sv
-
 # magic exits 0 after a script error, so the log and both cells are checked
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/ota.mag build/pex/ota.spice
@@ -42,6 +34,14 @@ build/pex/ota.spice: layout/extract.tcl build/layout/ota.mag
 	$(MAGIC) layout/extract.tcl </dev/null >build/pex.log 2>&1
 	@if grep -q 'Error\|error:' build/pex.log || [ ! -s build/pex/cmfb.spice ] || [ ! -s $@ ]; then \
 	    grep -v '^Diagnostic' build/pex.log; rm -f $@; exit 1; fi
+
+# the real-number model around the logic's own rtl
+MODEL := model/parameters.sv model/sha.sv model/subadc.sv model/mdac.sv model/flash.sv model/yanpipe.sv model/driver.sv
+model: build/model/model.vvp
+
+build/model/model.vvp: $(MODEL) rtl/rsd_logic.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL) rtl/rsd_logic.sv
 
 # the committed picture of the drawn ota
 doc: doc/ota_layout.png
