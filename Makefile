@@ -12,11 +12,19 @@ build/xschem/%.spice: cells/%.sch
 	$(XSCHEM) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-logic: build/logic/rsd_logic.vvp
+logic: build/logic/rsd_logic.vvp build/logic/rsd_logic_cells.spice
 
 build/logic/rsd_logic.vvp: rtl/rsd_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# abc hangs without a terminal type or with a long TMPDIR
+build/logic/rsd_logic_cells.v: rtl/synth.tcl rtl/rsd_logic.sv
+	@mkdir -p build/logic
+	TMPDIR=/tmp TERM=xterm yosys -c rtl/synth.tcl >build/logic/synth.log 2>&1 || { tail -20 build/logic/synth.log; exit 1; }
+
+build/logic/rsd_logic_cells.spice: rtl/cells_spice.tcl build/logic/rsd_logic_cells.v
+	tclsh rtl/cells_spice.tcl build/logic/rsd_logic_cells.v $@
 
 # magic exits 0 after a script error, so the log and both cells are checked
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
