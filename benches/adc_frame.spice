@@ -77,3 +77,5 @@ rperiod period_node 0 1meg
 .save v(xdut.d1_0) v(xdut.d1_1) v(xdut.d1_2) v(xdut.d1_3) v(xdut.d1_4) v(xdut.d1_5) v(xdut.d2_0) v(xdut.d2_1) v(xdut.d2_2) v(xdut.d2_3) v(xdut.d2_4) v(xdut.d2_5) v(xdut.d3_0) v(xdut.d3_1) v(xdut.d3_2) v(xdut.d3_3) v(xdut.d3_4) v(xdut.d3_5) v(xdut.d3_6) v(xdut.d3_7) v(xdut.d3_8) v(xdut.d3_9) v(xdut.d3_10) v(xdut.d3_11) v(xdut.d3_12) v(xdut.d3_13) v(xdut.d3_14)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .save v(xdut.shap) v(xdut.shan) v(xdut.res1p) v(xdut.res1n) v(xdut.res2p) v(xdut.res2n) v(vcm) v(vdda)
+.save v(xdut.lat1) v(xdut.lat2) i(vdda)
+.save v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15)

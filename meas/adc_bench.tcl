@@ -1,22 +1,39 @@
 source [file join [file dirname [info script]] converter.tcl]
 source [file join [file dirname [info script]] noise.tcl]
 
-# where the corner carries supply ripple, the rippled record runs beside the clean one
 if {[catch {
-    lassign [noise::input_uv] noise noise_cpu
+    # the noise pre-run; its input-referred noise goes into the records
+    set noise [noise::run]
+    set noise_uv [dict get $noise input_noise_uv]
+
+    # the records side by side, the rippled one where the corner carries ripple_vpp
     set ripple [converter::ripple_vpp]
-    set names [list [converter::write_deck adc benches/adc.sp [list noise_uv $noise]]]
+    set names [list [converter::write_deck adc benches/adc.sp [list noise_uv $noise_uv]]]
     if {$ripple > 0} {
-        lappend names [converter::write_deck ripple benches/adc.sp [list noise_uv $noise ripple_vpp $ripple]]
+        lappend names [converter::write_deck ripple benches/adc.sp [list noise_uv $noise_uv ripple_vpp $ripple]]
     }
     converter::run_all $names
+
     set clean [converter::record [file join $env(SIGNOFF_DIR) adc]]
-    set lines [converter::adc_report $clean $noise]
-    lappend lines [format "noise_cpu_s = %.1f" $noise_cpu]
+    set lines [converter::adc_report $clean $noise_uv]
+    lappend lines {*}[noise::report $noise]
     if {$ripple > 0} {
         set rippled [converter::record [file join $env(SIGNOFF_DIR) ripple]]
         lappend lines {*}[converter::ripple_report $clean $rippled $ripple]
     }
+
+    # after the records, the decks that read them side by side
+    set logic_here [converter::logic_here]
+    set after {}
+    if {$logic_here} {
+        lappend after [converter::write_logic_deck logic $clean]
+    }
+    converter::run_all $after
+    set logic {}
+    if {$logic_here} {
+        set logic [converter::logic_power [file join $env(SIGNOFF_DIR) logic] $clean]
+    }
+    lappend lines {*}[converter::power_report $clean $logic]
 } message]} {
     puts stderr "adc bench: $message"
     exit 1
@@ -25,4 +42,7 @@ puts [join $lines \n]
 puts "note: noise_uv is an estimate from .noise runs of the SHA and MDAC1, added at the input as seeded steps"
 if {$ripple == 0} {
     puts "note: no rippled record, because this corner's ripple_vpp is 0"
+}
+if {!$logic_here} {
+    puts "note: the synthesized logic's power (power_logic_mw, power_mw) is simulated at tt and 10 MS/s alone, where the power row stands"
 }

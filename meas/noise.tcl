@@ -123,16 +123,9 @@ proc noise::bench_figures {folder logs} {
     return [dict merge $figures [figures $folder $logs]]
 }
 
-# the noise decks at the corner of a command bench, in $SIGNOFF_DIR: input_noise_uv and the
-# decks' cpu_s
-proc noise::input_uv {} {
-    set figures [run]
-    list [dict get $figures input_noise_uv] [dict get $figures cpu_s]
-}
-
-# runs the deck, or copies its files where another bench of the same corner ran it;
-# returns the figures of noise::figures, or with all true those of noise::bench_figures
-proc noise::run {{all false}} {
+# the noise decks at the corner of the adc bench, in $SIGNOFF_DIR: the figures of
+# noise::bench_figures and the decks' cpu_s
+proc noise::run {} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "noise: $name is not set"
@@ -140,39 +133,23 @@ proc noise::run {{all false}} {
     }
     converter::write_deck noise benches/noise.sp {}
     converter::write_deck noise_probes benches/noise_probes.sp {}
-    converter::run_all {noise noise_probes} {noise noise_probes}
+    converter::run_all {noise noise_probes}
     set folder [file join $::env(SIGNOFF_DIR) noise]
-    set logs [list [file join $folder deck.log] [file join $::env(SIGNOFF_DIR) noise_probes deck.log]]
-    set figures [expr {$all ? [bench_figures $folder $logs] : [figures $folder $logs]}]
-    dict set figures cpu_s [expr {[converter::cpu_seconds $folder]
-        + [converter::cpu_seconds [file join $::env(SIGNOFF_DIR) noise_probes]]}]
+    set probes [file join $::env(SIGNOFF_DIR) noise_probes]
+    set figures [bench_figures $folder [list [file join $folder deck.log] [file join $probes deck.log]]]
+    dict set figures cpu_s [expr {[converter::cpu_seconds $folder] + [converter::cpu_seconds $probes]}]
     return $figures
 }
 
-proc noise::print {figures {names {}}} {
+# name = value lines of the figures, cpu_s under the name noise_cpu_s
+proc noise::report {figures} {
+    set lines {}
     dict for {name value} $figures {
-        if {[llength $names] > 0 && $name ni $names} {
-            continue
-        }
-        if {$name eq "negative_generators"} {
-            puts "$name = $value"
-        } else {
-            puts [format "%s = %.2f" $name $value]
+        switch -- $name {
+            negative_generators {lappend lines "$name = $value"}
+            cpu_s {lappend lines [format "noise_cpu_s = %.1f" $value]}
+            default {lappend lines [format "%s = %.2f" $name $value]}
         }
     }
-}
-
-# the noise command bench: shares the deck with the converter benches of its corner and
-# prints the deck's figures with the input-referred ones
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        if {[lindex $argv 0] ne "run"} {
-            error "usage: tclsh meas/noise.tcl run"
-        }
-        set figures [noise::run true]
-    } message]} {
-        puts stderr "noise: $message"
-        exit 1
-    }
-    noise::print $figures
+    return $lines
 }

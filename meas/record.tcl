@@ -3,28 +3,41 @@ source [file join [file dirname [info script]] sndr.tcl]
 
 namespace eval record {
     namespace export read_setup read_table codes
+
+    # each stage's decisions: bits, thresholds in steps of Vref/8 from bit 0 up, the input and
+    # strobe of adc_strobe1.txt or adc_strobe2.txt, and when the record reads them, in periods
+    # after sampling (a quarter period after the stage decided)
+    variable stages {
+        d1 {bits 6 levels {-5 -3 -1 1 3 5} input sha strobe 2 read 0.75}
+        d2 {bits 6 levels {-5 -3 -1 1 3 5} input res1 strobe 1 read 1.25}
+        d3 {bits 15 levels {-7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7} input res2 strobe 2 read 1.75}
+    }
 }
 
-# key value lines written by the deck
-proc record::read_setup {path} {
+# key value lines written by the deck, each of the keys present
+proc record::read_values {path keys} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set setup [dict create]
+    set values [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq ""} continue
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            error "$path: unreadable setup line '$line'"
+            error "$path: unreadable line '$line'"
         }
-        dict set setup {*}$line
+        dict set values {*}$line
     }
-    foreach key {period first_sample samples signal_bin vdda vddd} {
-        if {![dict exists $setup $key]} {
+    foreach key $keys {
+        if {![dict exists $values $key]} {
             error "$path: no '$key' line"
         }
     }
-    return $setup
+    return $values
+}
+
+proc record::read_setup {path} {
+    read_values $path {period first_sample samples signal_bin vdda vddd}
 }
 
 # wrdata table with one header line of vector names and one time column
@@ -97,6 +110,13 @@ proc record::bits {table row prefix count threshold} {
     return $bits
 }
 
+# one stage's decisions of the sample taken at time sampled
+proc record::stage_bits {table stage sampled period threshold} {
+    variable stages
+    set t [expr {$sampled + [dict get $stages $stage read] * $period}]
+    bits $table [row_at $table $t $period] ${stage}_ [dict get $stages $stage bits] $threshold
+}
+
 # corrected codes from the raw decisions, and the codes the bus carried
 proc record::codes {setup table} {
     set period [dict get $setup period]
@@ -108,11 +128,11 @@ proc record::codes {setup table} {
     for {set n 0} {$n < [dict get $setup samples]} {incr n} {
         set sampled [expr {$first + $n * $period}]
 
-        # each stage read a quarter period after it decided
-        set d1 [bits $table [row_at $table [expr {$sampled + 0.75 * $period}] $period] d1_ 6 $analog]
-        set d2 [bits $table [row_at $table [expr {$sampled + 1.25 * $period}] $period] d2_ 6 $analog]
-        set d3 [bits $table [row_at $table [expr {$sampled + 1.75 * $period}] $period] d3_ 15 $analog]
-        lappend corrected [rsd::code $d1 $d2 $d3]
+        set words {}
+        foreach stage {d1 d2 d3} {
+            lappend words [stage_bits $table $stage $sampled $period $analog]
+        }
+        lappend corrected [rsd::code {*}$words]
 
         # the bus changes on the third rise after sampling
         set word [bits $table [row_at $table [expr {$sampled + 3.25 * $period}] $period] dout 10 $digital]
@@ -175,4 +195,74 @@ proc record::transient_seconds {path} {
         error "$path: no transient analysis time"
     }
     lmap {line seconds} $times {set seconds}
+}
+
+# inputs and thresholds as a strobe rose, one row a strobe in time order
+proc record::read_strobes {path} {
+    set table [read_table $path]
+    set last -Inf
+    foreach row [dict get $table rows] {
+        if {[lindex $row 0] <= $last} {
+            error "$path: strobe at [lindex $row 0] s does not follow the one at $last s"
+        }
+        set last [lindex $row 0]
+    }
+    return $table
+}
+
+# the last strobe before time t, which must lie within half a period of it
+proc record::strobe_row {strobes t period} {
+    set found {}
+    foreach row [dict get $strobes rows] {
+        if {[lindex $row 0] > $t} break
+        set found $row
+    }
+    if {$found eq "" || $t - [lindex $found 0] > 0.5 * $period} {
+        error "no strobe in the half period before t = $t s"
+    }
+    return $found
+}
+
+# threshold m Vref/8 of the ladder, tap(8+m) - tap(8-m)
+proc record::threshold {strobes row m} {
+    if {$m == 0} {
+        return 0.0
+    }
+    set reference [value $strobes $row ref[expr {abs($m)}]]
+    expr {$m > 0 ? $reference : -$reference}
+}
+
+# largest distance from its threshold of a stage's input whose decision disagrees with it,
+# in volts, over the record's samples; 0 when every decision agrees
+proc record::decision_error {setup table strobes stage} {
+    variable stages
+    set period [dict get $setup period]
+    set analog [expr {[dict get $setup vdda] / 2.0}]
+    set read [dict get $stages $stage read]
+    set worst 0.0
+    for {set n 0} {$n < [dict get $setup samples]} {incr n} {
+        set sampled [expr {[dict get $setup first_sample] + $n * $period}]
+        set bits [stage_bits $table $stage $sampled $period $analog]
+        set held [strobe_row $strobes [expr {$sampled + $read * $period}] $period]
+        set input [value $strobes $held [dict get $stages $stage input]]
+        foreach bit $bits m [dict get $stages $stage levels] {
+            set threshold [threshold $strobes $held $m]
+            if {($input > $threshold) != $bit} {
+                set worst [expr {max($worst, abs($input - $threshold))}]
+            }
+        }
+    }
+    return $worst
+}
+
+# worst decision errors of the flash and of the two sub-ADCs of a run folder, in volts
+proc record::decision_errors {folder setup table} {
+    variable stages
+    foreach strobe {1 2} {
+        set strobes($strobe) [read_strobes [file join $folder adc_strobe$strobe.txt]]
+    }
+    foreach stage {d1 d2 d3} {
+        set worst($stage) [decision_error $setup $table $strobes([dict get $stages $stage strobe]) $stage]
+    }
+    dict create flash $worst(d3) sub [expr {max($worst(d1), $worst(d2))}]
 }

@@ -181,14 +181,60 @@ proc run_folder {args} {
     return $folder
 }
 
-test report-adc {the adc report gives SNDR, both common modes, noise and CPU time of a clean record} -body {
+test report-adc {the adc report gives SNDR, both common modes, decision errors, noise and CPU time of a clean record} -body {
     set folder [run_folder [synthetic::sine 64 29 0.59] common_mode 0.8035]
     synthetic::write_log $folder 212.5
     set report [join [converter::adc_report [converter::record $folder] 180.0] \n]
     list [regexp {sndr_db = (4[5-9]|5[0-9])\.} $report] [regexp {ocm_steady_mv = 3.50\M} $report] \
         [regexp {ocm_startup_mv = 3.50\M} $report] [regexp {noise_uv = 180.0\M} $report] \
-        [regexp {\mcpu_s = 224.5\M} $report] [regexp {transient_s = 212.5\M} $report]
-} -result {1 1 1 1 1 1}
+        [regexp {\mcpu_s = 224.5\M} $report] [regexp {transient_s = 212.5\M} $report] \
+        [regexp {decision_error_flash_mv = 0.00\M} $report] [regexp {decision_error_sub_mv = 0.00\M} $report]
+} -result {1 1 1 1 1 1 1 1}
+
+test report-power {the power report adds the logic's power to the record's vdda power} -body {
+    set folder [run_folder [synthetic::sine 64 29 0.59] power_vdda 0.0125]
+    synthetic::write_log $folder 212.5
+    converter::power_report [converter::record $folder] {power 5.25e-5 words 16 seconds 12.34}
+} -result {{power_vdda_mw = 12.500} {power_logic_mw = 0.0525} {power_mw = 12.553} {logic_cpu_s = 12.3}}
+
+test report-power-vdda-alone {without a logic run the power report gives the vdda power alone} -body {
+    set folder [run_folder [synthetic::sine 64 29 0.59] power_vdda 0.0125]
+    synthetic::write_log $folder 212.5
+    converter::power_report [converter::record $folder]
+} -result {{power_vdda_mw = 12.500}}
+
+test logic-corner {the logic runs at tt and 10 MS/s alone} -setup {
+    set saved [array get ::env SIGNOFF_*]
+} -body {
+    set here {}
+    foreach {corner fclk} {tt 10e6 tt 20e6 ss_cold 10e6 ff_cold 1e7} {
+        set ::env(SIGNOFF_CORNER) $corner
+        set ::env(SIGNOFF_FCLK) $fclk
+        lappend here [converter::logic_here]
+    }
+    set here
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_CORNER) ::env(SIGNOFF_FCLK)
+    array set ::env $saved
+} -result {1 0 0 0}
+
+test logic-corner-unset {a bench without its clock frequency fails} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_CORNER) tt
+    unset -nocomplain ::env(SIGNOFF_FCLK)
+} -body {
+    converter::logic_here
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+    array set ::env $saved
+} -returnCodes error -result {SIGNOFF_FCLK is not set}
+
+test report-power-missing {a run without its vdda power fails} -body {
+    set folder [run_folder [synthetic::sine 64 29 0.59]]
+    synthetic::write_log $folder 212.5
+    converter::spit [file join $folder adc_power.txt] "power 0.0125\n"
+    converter::record $folder
+} -returnCodes error -match glob -result {*adc_power.txt: no 'power_vdda' line}
 
 test report-cpu-missing {a run without its cpu.txt fails} -body {
     set folder [run_folder [synthetic::sine 64 29 0.59]]
@@ -243,8 +289,9 @@ test ripple-loss {the ripple report subtracts the rippled SNDR from the clean on
     regexp {sndr_ripple_db = ([0-9.]+)} $report -> ripple_db
     regexp {sndr_loss_db = (-?[0-9.]+)} $report -> loss
     list [expr {$clean_db > 45.0}] [expr {$ripple_db < $clean_db - 3.0}] \
-        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {ripple_cpu_s = 1812.0\M} $report] [regexp {ripple_vpp_mv = 50.0\M} $report]
-} -result {1 1 1 1 1}
+        [expr {abs($loss - ($clean_db - $ripple_db)) < 0.002}] [regexp {ripple_cpu_s = 1812.0\M} $report] [regexp {ripple_vpp_mv = 50.0\M} $report] \
+        [regexp {decision_error_flash_ripple_mv = 0.00\M} $report] [regexp {decision_error_sub_ripple_mv = 0.00\M} $report]
+} -result {1 1 1 1 1 1 1}
 
 test ripple-unset {a corner without ripple_vpp fails the adc bench} -setup {
     set saved [array get ::env SIGNOFF_RIPPLE_VPP]
@@ -274,72 +321,266 @@ test deck-parameter-missing {a template without the parameter to set fails} -set
     converter::write_deck adc benches/adc.sp {ripple_depth 0.05}
 } -returnCodes error -match glob -result {*no '.param ripple_depth' line}
 
-# shared runs, with a stand-in ngspice that counts its runs
+# decision errors
+
+# an ideal record, its setup and strobe tables {lat1 lat2}, with inputs set where given
+proc decision_case {changes} {
+    set inputs [synthetic::sine 64 29 0.59]
+    foreach {n input} $changes {
+        lset inputs $n $input
+    }
+    set folder [scratch]
+    synthetic::write_record $folder $inputs
+    list [record::read_setup [file join $folder adc_setup.txt]] \
+        [record::read_table [file join $folder adc_record.txt]] {*}[synthetic::strobes $inputs]
+}
+
+proc set_held {table row name value} {
+    set column [lsearch -exact [dict get $table names] $name]
+    set rows [dict get $table rows]
+    lset rows $row $column $value
+    dict set table rows $rows
+}
+
+proc errors_mv {setup table lat1 lat2} {
+    lmap stage {d1 d2 d3} strobes [list $lat2 $lat1 $lat2] {
+        format %.2f [expr {1000.0 * [record::decision_error $setup $table $strobes $stage]}]
+    }
+}
+
+test decision-none {an ideal pipeline has no wrong decision} -body {
+    errors_mv {*}[decision_case {}]
+} -result {0.00 0.00 0.00}
+
+test decision-sub1-known {SUB1 held 12.3 mV above Vref/8 where its decision says below} -body {
+    lassign [decision_case {10 0.05}] setup table lat1 lat2
+    errors_mv $setup $table $lat1 [set_held $lat2 10 sha 0.0873]
+} -result {12.30 0.00 0.00}
+
+test decision-sub1-strobe {the held value of the strobe before the read counts, not the next one} -body {
+    lassign [decision_case {10 0.05}] setup table lat1 lat2
+    errors_mv $setup $table $lat1 [set_held $lat2 11 sha 0.0873]
+} -result {0.00 0.00 0.00}
+
+test decision-flash-known {a flash input held 10.7 mV above Vref/8 where its decision says below} -body {
+    # 0.625 mV at the input leaves 10 mV at MDAC2's output; the flash takes it at the next lat2
+    lassign [decision_case {40 0.000625}] setup table lat1 lat2
+    errors_mv $setup $table $lat1 [set_held $lat2 41 res2 0.0857]
+} -result {0.00 0.00 10.70}
+
+test decision-negative-threshold {a flash input held below -3 Vref/8 where its decision says above} -body {
+    # -13.75 mV at the input leaves -220 mV at MDAC2's output
+    lassign [decision_case {40 -0.01375}] setup table lat1 lat2
+    errors_mv $setup $table $lat1 [set_held $lat2 41 res2 -0.2301]
+} -result {0.00 0.00 5.10}
+
+test decision-ladder {the threshold comes from the ladder's taps, not from m Vref/8} -body {
+    lassign [decision_case {20 0.078}] setup table lat1 lat2
+    errors_mv $setup $table $lat1 [set_held $lat2 20 ref1 0.080]
+} -result {2.00 0.00 0.00}
+
+test decision-worst-samples {the worst of two wrong decisions wins in either order} -body {
+    lassign [decision_case {10 0.05 30 0.05}] setup table lat1 lat2
+    set first [set_held [set_held $lat2 10 sha 0.080] 30 sha 0.084]
+    set second [set_held [set_held $lat2 10 sha 0.084] 30 sha 0.080]
+    list [errors_mv $setup $table $lat1 $first] [errors_mv $setup $table $lat1 $second]
+} -result {{9.00 0.00 0.00} {9.00 0.00 0.00}}
+
+test decision-worst-stages {the sub-ADC figure is the worse of SUB1 and SUB2 in either order} -setup {
+    set folders {}
+    foreach {sub1 sub2} {0.080 0.0840 0.084 0.0800} {
+        set folder [scratch]
+        set inputs [synthetic::sine 64 29 0.59]
+        lset inputs 10 0.05
+        lset inputs 30 0.000625
+        synthetic::write_record $folder $inputs
+        lassign [synthetic::strobes $inputs] lat1 lat2
+        # sample 30 leaves 2.5 mV at MDAC1's output
+        synthetic::write_table [file join $folder adc_strobe1.txt] [set_held $lat1 30 res1 $sub2]
+        synthetic::write_table [file join $folder adc_strobe2.txt] [set_held $lat2 10 sha $sub1]
+        lappend folders $folder
+    }
+} -body {
+    lmap folder $folders {
+        set setup [record::read_setup [file join $folder adc_setup.txt]]
+        set errors [record::decision_errors $folder $setup [record::read_table [file join $folder adc_record.txt]]]
+        format "%.2f %.2f" [expr {1000 * [dict get $errors sub]}] [expr {1000 * [dict get $errors flash]}]
+    }
+} -result {{9.00 0.00} {9.00 0.00}}
+
+test decision-missing-column {a strobe table without a threshold column fails} -body {
+    lassign [decision_case {}] setup table lat1 lat2
+    dict set lat2 names [lreplace [dict get $lat2 names] end end ref8]
+    record::decision_error $setup $table $lat2 d3
+} -returnCodes error -result {the record has no column ref7}
+
+test decision-garbled {a garbled strobe table fails} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
+    set path [file join $folder adc_strobe1.txt]
+    set text [converter::slurp $path]
+    converter::spit $path [string map {" 0.075 " " 0.0x5 "} $text]
+    record::read_strobes $path
+} -returnCodes error -match glob -result {*line 2: '0.0x5' is not a number}
+
+test decision-repeated-strobe {a strobe row that repeats the one before, as a failed measure leaves it, fails} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
+    set path [file join $folder adc_strobe2.txt]
+    set lines [split [string trim [converter::slurp $path]] \n]
+    converter::spit $path [join [linsert $lines 5 [lindex $lines 4]] \n]
+    record::read_strobes $path
+} -returnCodes error -match glob -result {*does not follow*}
+
+test decision-no-strobe {a stage read with no strobe in the half period before fails} -body {
+    lassign [decision_case {}] setup table lat1 lat2
+    dict set lat1 rows [lrange [dict get $lat1 rows] 0 20]
+    record::decision_error $setup $table $lat1 d2
+} -returnCodes error -match glob -result {no strobe in the half period before*}
+
+test decision-missing-file {a run without its strobe tables fails} -body {
+    set folder [scratch]
+    synthetic::write_record $folder [synthetic::sine 64 29 0.59]
+    file delete [file join $folder adc_strobe2.txt]
+    converter::record $folder
+} -returnCodes error -match glob -result {*adc_strobe2.txt*}
+
+# synthesized logic
+
+proc decision_table {rows} {
+    set names {time}
+    foreach {stage count} {d1 6 d2 6 d3 15} {
+        for {set bit 0} {$bit < $count} {incr bit} {
+            lappend names ${stage}_$bit
+        }
+    }
+    dict create names $names rows [lmap {t v} $rows {list $t $v {*}[lrepeat 26 0.0]}]
+}
+
+proc source_line {text name} {
+    regexp -line "^v$name .*\\)" [string map {"\n+" ""} $text] line
+    return $line
+}
+
+test logic-edge {an edge sits in the middle of the step that crosses vdda/2, moved by the shift} -body {
+    set table [decision_table {0.0 0.0 5e-9 0.0 10e-9 1.8 15e-9 1.8 20e-9 0.45}]
+    set setup {vdda 1.8}
+    list [source_line [converter::logic_inputs $setup $table 0.0] d1_0] \
+        [source_line [converter::logic_inputs $setup $table 5e-9] d1_0]
+} -result {{vd1_0 d1_0_source 0 pwl( 0 0 7.400000e-09 0 7.600000e-09 1.8 1.740000e-08 1.8 1.760000e-08 0 )}\
+    {vd1_0 d1_0_source 0 pwl( 0 0 2.400000e-09 0 2.600000e-09 1.8 1.240000e-08 1.8 1.260000e-08 0 )}}
+
+test logic-source-impedance {every decision reaches the logic through its own resistor} -body {
+    set text [converter::logic_inputs {vdda 1.8} [decision_table {0.0 0.0 5e-9 1.8}] 0.0]
+    list [llength [regexp -all -inline -line {^v\S+ \S+_source 0 pwl} $text]] \
+        [regexp -line {^rd3_14 d3_14_source d3_14 2k$} $text]
+} -result {27 1}
+
+test logic-clock {the clock rises at period/2 and falls at a period, 1 ns edges with a breakpoint in the middle} -body {
+    lassign [converter::logic_clock 1.8 1e-7 2] clock resistor
+    list [string map {"\n+" ""} $clock] $resistor
+} -result [list "vclk clk_source 0 pwl( 0 0 4.950000e-08 0 5.000000e-08 0.9 5.050000e-08 1.8\
+    9.950000e-08 1.8 1.000000e-07 0.9 1.005000e-07 0 1.495000e-07 0 1.500000e-07 0.9 1.505000e-07 1.8\
+    1.995000e-07 1.8 2.000000e-07 0.9 2.005000e-07 0 )" "rclk clk_source clk 50"]
+
+test logic-missing-column {a record without a decision column fails} -body {
+    set table [decision_table {0.0 0.0 5e-9 1.8}]
+    dict set table names [lreplace [dict get $table names] end end d3_15]
+    converter::logic_inputs {vdda 1.8} $table 0.0
+} -returnCodes error -result {the record has no column d3_14}
+
+test logic-late-record {a record that starts after the logic's time zero fails} -body {
+    converter::logic_inputs {vdda 1.8} [decision_table {1e-6 0.0 1.005e-6 1.8}] 0.0
+} -returnCodes error -result {the record starts after the logic's time zero}
+
+# a clean record and a logic run whose bus is the record's moved by the logic's shift
+proc logic_case {{flip {}}} {
+    set folder [run_folder [synthetic::sine 64 29 0.59]]
+    synthetic::write_log $folder 212.5
+    set clean [converter::record $folder]
+    set logic [file join [scratch] logic]
+    file mkdir $logic
+    set shift [expr {$::converter::logic_shift * 1e-7}]
+    set names [dict get $clean table names]
+    set columns [lmap i {0 1 2 3 4 5 6 7 8 9} {lsearch -exact $names dout$i}]
+    set handle [open [file join $logic logic_record.txt] w]
+    puts $handle "time [lmap i {0 1 2 3 4 5 6 7 8 9} {set x v(dout$i)}]"
+    foreach row [dict get $clean table rows] {
+        set t [expr {[lindex $row 0] - $shift}]
+        if {$t < 0} continue
+        set bus [lmap column $columns {lindex $row $column}]
+        if {$flip ne "" && abs($t - $flip) < 1e-8} {
+            lset bus 5 [expr {1.8 - [lindex $bus 5]}]
+        }
+        puts $handle "$t $bus"
+    }
+    close $handle
+    converter::spit [file join $logic logic_power.txt] "power_logic 5.25e-05\nperiod 1e-07\nfrom 4e-07\nstop 2e-06\n"
+    converter::spit [file join $logic cpu.txt] "11.0 0.5\n"
+    list $logic $clean
+}
+
+test logic-power {the logic's power is read once its bus carries the record's words} -body {
+    converter::logic_power {*}[logic_case]
+} -result {power 5.25e-05 words 16 seconds 11.5}
+
+test logic-bus-differs {a bus bit that differs from the record fails} -body {
+    converter::logic_power {*}[logic_case 1.05e-6]
+} -returnCodes error -match glob -result {*the synthesized logic's bus reads *}
+
+test logic-missing-power {a logic run without its power fails} -body {
+    lassign [logic_case] logic clean
+    file delete [file join $logic logic_power.txt]
+    converter::logic_power $logic $clean
+} -returnCodes error -match glob -result {*logic_power.txt*}
+
+test logic-other-period {a logic run at another clock period fails} -body {
+    lassign [logic_case] logic clean
+    converter::spit [file join $logic logic_power.txt] "power_logic 5.25e-05\nperiod 5e-08\nfrom 4e-07\nstop 2e-06\n"
+    converter::logic_power $logic $clean
+} -returnCodes error -match glob -result {*period of 5e-08 s*}
+
+# runs side by side, with a stand-in ngspice that counts its runs
 
 proc stub_simulator {exit_code} {
     set bin [scratch]
     set script [file join $bin ngspice]
-    converter::spit $script "#!/bin/sh\necho run >> '$bin/count'\necho 'Transient analysis time = 1' > deck.log\necho data > out.txt\nexit $exit_code\n"
+    converter::spit $script "#!/bin/sh\necho run >> '$bin/count'\necho 'Transient analysis time = 1' > deck.log\nexit $exit_code\n"
     file attributes $script -permissions 0755
     set ::env(PATH) "$bin:$::env(PATH)"
     return $bin
 }
 
-proc bench_folder {root bench header} {
-    set folder [file join $root spec $bench tt]
-    file mkdir [file join $folder clean]
-    converter::spit [file join $folder header.spice] "* The cells of bench $bench\n$header\n"
-    converter::spit [file join $folder cells.spice] "* The cells of bench $bench\n.subckt x a\n.ends\n"
-    converter::spit [file join $folder clean deck.sp] "title\n.include $folder/header.spice\n.include $folder/cells.spice\n.end\n"
-    return $folder
-}
-
-proc shared_run {folder} {
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
-    set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
-    converter::run_all clean clean
+proc stub_folders {names} {
+    set ::env(SIGNOFF_DIR) [scratch]
+    foreach name $names {
+        file mkdir [file join $::env(SIGNOFF_DIR) $name]
+    }
 }
 
 proc run_count {bin} {
     llength [split [string trim [converter::slurp [file join $bin count]]] \n]
 }
 
-test shared-run-once {two benches with the same deck at one corner simulate it once} -setup {
+test run-all-each {every named deck simulates in its own folder} -setup {
     set path $::env(PATH)
     set bin [stub_simulator 0]
-    set root [scratch]
+    stub_folders {adc ripple}
 } -body {
-    shared_run [bench_folder $root adc ".temp 27"]
-    set second [bench_folder $root noise ".temp 27"]
-    shared_run $second
-    list [run_count $bin] [converter::slurp [file join $second clean out.txt]]
+    converter::run_all {adc ripple}
+    list [run_count $bin] [file exists [file join $::env(SIGNOFF_DIR) ripple deck.log]]
 } -cleanup {
     set ::env(PATH) $path
-} -result [list 1 "data\n"]
+} -result {2 1}
 
-test shared-run-other-corner {a header that differs beyond its comments simulates again} -setup {
-    set path $::env(PATH)
-    set bin [stub_simulator 0]
-    set root [scratch]
-} -body {
-    shared_run [bench_folder $root adc ".temp 27"]
-    shared_run [bench_folder $root noise ".temp -20"]
-    run_count $bin
-} -cleanup {
-    set ::env(PATH) $path
-} -result 2
-
-test shared-run-failed {a failed run fails its bench and leaves nothing for the next} -setup {
+test run-all-failed {a failed run fails the bench after the others end} -setup {
     set path $::env(PATH)
     set bin [stub_simulator 1]
-    set root [scratch]
+    stub_folders {adc ripple}
 } -body {
-    set first [catch {shared_run [bench_folder $root adc ".temp 27"]}]
-    set second [catch {shared_run [bench_folder $root noise ".temp 27"]}]
-    list $first $second [run_count $bin]
+    list [catch {converter::run_all {adc ripple}} message] [run_count $bin] [regexp {^adc: .*\nripple: } $message]
 } -cleanup {
     set ::env(PATH) $path
-} -result {1 1 2}
+} -result {1 2 1}
 
 cleanupTests

@@ -48,7 +48,7 @@ test noise-no-total {a summary without its total fails} -body {
     case_figures [noise_case {} {noise_amp.txt {onoise_total = 2.1540659228e-05} {}}]
 } -returnCodes error -match glob -result {*no 'onoise_total'}
 
-test noise-bench-figures {the noise command bench prints the deck's figures, then the input-referred ones} -body {
+test noise-bench-figures {the pre-run gives the decks' own figures, then the input-referred ones} -body {
     set folder [noise_case]
     file copy -force [file join $::here cases noise_bench_run.log] [file join $folder run.log]
     set figures [noise::bench_figures $folder [file join $folder run.log]]
@@ -56,7 +56,7 @@ test noise-bench-figures {the noise command bench prints the deck's figures, the
         [format %.3f [dict get $figures input_noise_uv]]
 } -result {{res_noise_ratio res_noise_ratio_clkgen switch_noise_ratio_top} 40 143.732}
 
-test noise-bench-missing-figure {a log without one of the deck's figures fails the noise command bench} -body {
+test noise-bench-missing-figure {a log without one of the decks' own figures fails the pre-run} -body {
     set folder [noise_case]
     file copy -force [file join $::here cases noise_bench_run.log] [file join $folder run.log]
     set handle [open [file join $folder run.log] r]
@@ -86,13 +86,17 @@ test noise-two-logs {the kT/C figures of the probe deck join the frame deck's su
     list [dict get $figures amp_sim_uv] [dict get $figures c_sha_ff] [format %.3f [dict get $figures input_noise_uv]]
 } -result {30 1500 143.732}
 
-test noise-no-environment {the command bench entry fails outside signoff} -setup {
+test noise-report {the adc bench prints every figure, the decks' cpu_s as noise_cpu_s} -body {
+    noise::report {res_noise_ratio 1.0042 negative_generators 3 input_noise_uv 326.874 cpu_s 36.54}
+} -result {{res_noise_ratio = 1.00} {negative_generators = 3} {input_noise_uv = 326.87} {noise_cpu_s = 36.5}}
+
+test noise-no-environment {the pre-run fails outside signoff} -setup {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)
     }
 } -body {
-    noise::input_uv
+    noise::run
 } -cleanup {
     array set ::env $saved
 } -returnCodes error -match glob -result {*SIGNOFF_HEADER is not set}
