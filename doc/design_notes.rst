@@ -358,3 +358,9 @@ Ripple loss at ss_cold
 
 Steady common mode in the converter
    With the replica, the sharing switches and the SHA's CMFB phases changed, the adc bench still reads a worst steady common mode of 8.7 mV at tt and 8.6 mV at ss_cold over samples 16 to 63 (extracted OTA). Read from the same tt record, each stage's common mode at its reading time averages −2.0 mV for the SHA, −4.3 mV for MDAC1 and −2.4 mV for MDAC2, and moves from sample to sample over −5.5 to +1.3 mV, −8.7 to −1.6 mV and −6.0 to −0.1 mV. The spread hardly follows the size of the differential output (correlation −0.05 to −0.23), so it is not the CMFB's sense caps. Each stage's outputs carry a bank's kick of 64 to 113 mV of common mode at every strobe, and the sample-to-sample part may come from how much of that is left when the CMFB refreshes; this was not traced. The row stays in ``signoff/pending`` under ``common-mode``.
+
+Synthesized logic
+-----------------
+
+Flip-flop race in the logic power deck
+   The logic power deck simulates the Yosys netlist of ``rsd_logic`` (110 kit cells, 41 flip-flops) on the kit's transistors, fed with the clean record's decisions, and checks every bus word in its window against the record. At ngspice's default tolerances, with the converter bench's clock pulse (1 ns edges through 50 Ω), one of 16 words differed at tt by 8 codes (logic power deck on the clean tt record of ``signoff sim`` at commit 272beaf, 20 periods). The Verilog netlist matched the RTL over 20,000 random cycles in Icarus, and the cone of the failing bit gave the right levels in an operating point. Saving every register showed a rising-edge flip-flop of the stage-2 count changing its output as the clock fell, when the falling-edge flip-flops of stage 2 launched new data into its input. The cells' internal nodes carry no junction capacitance in the kit's netlists, and the step control crossed the 1 ns clock edge in steps of 0.2 to 0.4 ns. The deck with reltol = 1e-4 (138 CPU-s), trtol = 1 (122 CPU-s) or trtol = 3 (81 CPU-s) matched all 16 words, and trtol = 3 with a step of a quarter period did not. The deck's clock is now the same waveform written as a PWL with a breakpoint in the middle of each edge, which matched all 16 words at tt from record periods 16 and 40 and at 20 MS/s, at 53 to 61 CPU-s. The power read 26.8 µW at tt, against 26.5 to 26.7 µW at the tight tolerances and 27.3 µW at the defaults with the wrong word. The 0.2 ns decision edges sit in the middle of the record's step in which each bit crosses VDDA/2, so the bits of one strobe switch together; edges at the interpolated crossings took 1.8 times the timepoints for 0.4 % more power at 20 MS/s.
