@@ -395,8 +395,6 @@ Taps under running strobes
 Clocked MDAC transfers
    At tt without mismatch the clocked circuit gives MDAC1 a gain 0.19 % above its static gain of 3.999 and MDAC2 one 0.49 % below it (hand run of the adc-side block decks with the header and cells of ``signoff sim`` run folders). The level that MDAC1 holds reads 0.175 % above its source's at the instant its top plate opens. The cause of either was not traced.
 
-   With the replica, the sharing switches and the SHA's CMFB phases changed, the adc bench still reads a worst steady common mode of 8.7 mV at tt and 8.6 mV at ss_cold over samples 16 to 63 (extracted OTA). Read from the same tt record, each stage's common mode at its reading time averages −2.0 mV for the SHA, −4.3 mV for MDAC1 and −2.4 mV for MDAC2, and moves from sample to sample over −5.5 to +1.3 mV, −8.7 to −1.6 mV and −6.0 to −0.1 mV. The spread hardly follows the size of the differential output (correlation −0.05 to −0.23), so it is not the CMFB's sense caps. Each stage's outputs carry a bank's kick of 64 to 113 mV of common mode at every strobe, and the sample-to-sample part may come from how much of that is left when the CMFB refreshes; this was not traced. The row stays in ``signoff/pending`` under ``common-mode``.
-
 Synthesized logic
 -----------------
 
