@@ -1,17 +1,18 @@
-source [file join [file dirname [info script]] converter.tcl]
-source [file join [file dirname [info script]] noise.tcl]
+source [file join [file dirname [info script]] model.tcl]
 
 if {[catch {
     # the noise pre-run; its input-referred noise goes into the records
     set noise [noise::run]
     set noise_uv [dict get $noise input_noise_uv]
 
-    # the records side by side, the rippled one where the corner carries ripple_vpp
+    # the records side by side, the rippled one where the corner carries ripple_vpp, and
+    # beside them the nominal block decks that parameterize the model at the bench's clock
     set ripple [converter::ripple_vpp]
     set names [list [converter::write_deck adc benches/adc.sp [list noise_uv $noise_uv]]]
     if {$ripple > 0} {
         lappend names [converter::write_deck ripple benches/adc.sp [list noise_uv $noise_uv ripple_vpp $ripple]]
     }
+    lappend names [model::block_deck model_blocks clocked]
     converter::run_all $names
 
     set clean [converter::record [file join $env(SIGNOFF_DIR) adc]]
@@ -34,12 +35,25 @@ if {[catch {
         set logic [converter::logic_power [file join $env(SIGNOFF_DIR) logic] $clean]
     }
     lappend lines {*}[converter::power_report $clean $logic]
+
+    # the model with the block runs' parameters and the bench's noise converts the same sine
+    set blocks [file join $env(SIGNOFF_DIR) model_blocks]
+    set values [model::parameters $blocks]
+    set model_sndr [model::sine_sndr [file join $blocks parameters.txt] $noise_uv]
+    lappend lines [format "model_sndr_db = %.3f" $model_sndr]
+    lappend lines [format "model_error_db = %.3f" [expr {abs($model_sndr - [dict get $clean sndr])}]]
+    foreach stage {mdac1 mdac2} {
+        lappend lines [format "${stage}_settling_pct = %.4f" [expr {100.0 * [dict get $values ${stage}_settling]}]]
+    }
+    set model_cpu [expr {[converter::cpu_seconds $blocks] + $model::cpu_seconds + [model::own_cpu_seconds]}]
+    lappend lines [format "model_cpu_s = %.1f" $model_cpu]
 } message]} {
     puts stderr "adc bench: $message"
     exit 1
 }
 puts [join $lines \n]
 puts "note: noise_uv is an estimate from .noise runs of the SHA and MDAC1, added at the input as seeded steps"
+puts "note: model_sndr_db is the model's, from nominal block runs at this corner and clock with the same noise estimate"
 if {$ripple == 0} {
     puts "note: no rippled record, because this corner's ripple_vpp is 0"
 }
