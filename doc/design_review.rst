@@ -66,7 +66,7 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - One stage-2 comparator 90 mV off shows only 67.5 mV once the mean of its stage-1 segment is removed, and a flash level 40 mV off shows 34 mV, so the tester passes a part whose codes are wrong by almost 1 LSB.
      - blocks
      - The tester removes the median shift of each segment, not the mean.
-     - Not built yet: the tester comes with the model release, with one case of a stage-2 level 90 mV off and one of a flash level 40 mV off, both of which must be flagged. Listed in ``signoff/pending``.
+     - ``tests/tester.test``: a stage-2 level 90 mV off and a flash level 40 mV off are flagged, and parts with 57 mV OTA offsets are not. The ``model`` bench runs the tester on every sample's test-mode ramp, held by the project's row ``tester_error``.
    * - S2
      - With no CLK edge tied to ph1, the logic can capture each stage as it changes. Equal delays in the testbench hide it.
      - blocks
@@ -103,17 +103,17 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
      - Reset ties ``cmc`` to ``vcmref`` but leaves the outputs free, so they start 0.09 to 0.22 V from VCM and decay by 0.68 a period. The printed common-mode error is this start-up. In steady state the MDAC outputs sit 8 to 10 mV below VCM.
      - blocks
      - Reset also ties each OTA's outputs to VCM through a minimum native device. The sink replica is now two fingers of the sink's own width at its current density, the sharing switches on ``cmc`` are nfet_01v8_lvt with a wider PMOS beside each, and the SHA's CMFB shares while the SHA tracks, as the MDACs' do (see the design notes). The cell alone now meets its row: ``cmfb_sense`` reads −1.9 to −3.4 mV extracted.
-     - ``ocm_startup_mv`` (samples 0 to 7) and ``ocm_steady_mv`` (samples 16 to 63) of ``adc``, and ``cmfb_sense_error`` in ``signoff/ota.toml``. The steady figure still misses 5 mV in the converter (8.0 to 11.5 mV over the four corners, worst at ff_cold) and stays in ``signoff/pending`` under ``common-mode``.
+     - ``ocm_startup_mv`` (samples 0 to 7) and ``ocm_steady_mv`` (samples 16 to 63) of ``adc``, and ``cmfb_sense_error`` in ``signoff/ota.toml``. The steady figure still misses 5 mV in the converter, which is now a design target (R25).
    * - R14
      - The strobe rose 0.15 ns after the early phase and 0.38 ns before the main phase fell, while a decision takes 1.4 ns, so the comparators integrated across the opening of the driving stage's feedback. The native top-plate switch turned off only about 64 ps before the tail conducted.
      - blocks
      - A buffer in each strobe path holds the strobe back until the top-plate switch is open. Each main phase rises with its early phase and falls after a 26 kΩ and 100 fF delay, at least 2.2 ns after the strobe at every corner, which covers the slowest decision of the split-tail comparator (see R18) plus 0.5 ns. The third rule, a common-mode kick within 20 mV, is not met: the split-tail core takes about twice the gate charge, and the bank dips MDAC2's outputs by 64 to 113 mV. Its trip points no longer follow the dip, because both pairs see it alike.
-     - ``clkgen`` prints ``strobe_after_early_ns`` and ``main_after_strobe_ns`` at every corner, ``comparator`` prints the decision time and ``kick`` the dip and gate split (results in the README). The third rule is listed in ``signoff/pending`` under ``strobe-kick``.
+     - ``clkgen`` prints ``strobe_after_early_ns`` and ``main_after_strobe_ns`` at every corner, ``comparator`` prints the decision time and ``kick`` the dip and gate split (results in the README). The third rule is a design target (R25).
    * - R15
      - ngspice lowers trtol to 1 for the logic's XSPICE devices, which doubles the CPU time of a converter run. The ripple bench runs 140 periods in one process.
      - blocks the CI aim
      - ``xtrtol`` was tried at 7, 3 and 2 on the converter at tt against the default and failed at each, because the residues are integrated too coarsely: 41.3, 46.4 and 48.4 dB against 48.8 dB, with codes up to 3, 2 and 1 LSB off (see the design notes). The converter decks kept the default until CI passed its two hours, and now set ``xtrtol=2``, 27 % less CPU over thirteen periods at tt; the whole tt record against the default is in the README. The ``adc`` bench runs its rippled record as a second ngspice process beside the clean one, where the corner carries ``ripple_vpp``.
-     - ``cpu_s`` and ``ripple_cpu_s`` of ``adc``, and CI's wall time in the README. The CPU budget stays on the pending list under ``cpu-budget``.
+     - ``cpu_s`` and ``ripple_cpu_s`` of ``adc``, and CI's wall time in the README. A tt record cost 446 CPU-s on a core of its own at ``xtrtol=2`` (README), within the 480 s of the plan, and the ``cpu-budget`` row left ``signoff/pending``. What the tolerance costs in codes is R23.
    * - R16
      - The DAC sent a unit with ``up`` set and ``low`` clear to +ref, so the bubble 1,1,0,1,0,0 put three units high with three ones counted and moved the code by 32 LSB.
      - margin
@@ -128,7 +128,7 @@ The release-1 converter was reviewed as built, from its netlists and from runs a
      - The m = 7 unit at ss_cold had a systematic +18 mV and a sigma of 7.6 mV, so about 0.6 % of outer units land beyond 37.5 mV.
      - margin toward ``dnl``
      - Each tap pair has a tail of its own on equal current sources, so the error between the signal and tap common modes cancels at the trip point, and the inputs are nfet_05v0_nvt of 12/1 µm (see the design notes). The nominal m = 7 trip error at ±20 mV of common-mode error is within 1.9 mV at tt and 2.7 mV at ff_cold.
-     - ``comparator_offset`` at tt and ss_cold over 20 samples (results in the README). The m = 7 sigma of 5.3 to 5.4 mV at tt and 5.9 mV at ss_cold is still over the plan's 5 mV and stays in ``signoff/pending`` under ``comparator-sigma``.
+     - ``comparator_offset`` at tt and ss_cold over 20 samples (results in the README). Each unit's sigma now comes from the ``model`` bench's 0.75 mV brackets over 20 samples at ss_hot and ss_cold, held by the project's ``trip_sigma`` rows; the units that miss 5 mV stand in ``signoff/pending`` (README).
 
 The release-2 converter was reviewed as landed, from its netlists, a clean-clone CI run and a profile of its tt deck. Its findings continue the table as R19 to R21.
 
@@ -150,9 +150,56 @@ The release-2 converter was reviewed as landed, from its netlists, a clean-clone
      - The comparator bench held the signal common mode 5 mV above the ladder midpoint, where the converter sits 8.0 to 11.5 mV from VCM. The m = 7 unit trips at about twice that error, and its decision at −12.2 mV took 1.65 ns, more than the clock generator's second strobe rule allowed for.
      - blocks
      - The comparator bench runs at its corner's measured steady common-mode error (8.7 mV at tt, 8.0 mV at ss_hot, 8.6 mV at ss_cold, 11.5 mV at ff_cold), with both signs, and the worse sign is the figure. The clock generator's second rule takes the slowest decision at either sign plus 0.5 ns.
-     - ``comparator_offset`` at tt and ss_cold over 20 samples and the ``clkgen`` bench's ``main_margin_ns`` at every corner (results in the README). The steady common mode itself stays in ``signoff/pending`` under ``common-mode``.
+     - ``comparator_offset`` at tt and ss_cold over 20 samples and the ``clkgen`` bench's ``main_margin_ns`` at every corner (results in the README). The steady common mode itself is a design target (R25), and the comparator bench also runs at the 20 MS/s common mode.
    * - R21
      - One converter record cost 2,915 to 3,328 CPU-s beside ten others in CI, so CI took 68.6 minutes and about 8.6 CPU-hours on 8 cores and could not fit a machine of this kind with 2 cores. The clock generator held 498 MOS instances, each extracted OTA 154 against 66 in its schematic, and the DAC select 36 kit-gate devices per unit pair.
      - blocks every landing
      - The clock generator is drawn at transistor level with 36 instances, the DAC select and the reset inverter are the project's own transistors, and the OTA and CMFB are simulated from the project's own extraction with one instance per schematic device. The rippled record runs inside the ``adc`` bench, so CI makes eight records, and the noise pre-run keeps only the analyses that the input figure needs. The profile of each change is in the design notes.
-     - ``cpu_s`` of ``adc``, the ``profile`` bench, and CI's CPU and wall time in the README. Budgets still missed stand in ``signoff/pending`` under ``cpu-budget`` and ``ci-time``.
+     - ``cpu_s`` of ``adc``, the ``profile`` bench, and CI's CPU and wall time in the README. CI's CPU is now held to 16 tt records of the same run (R28).
+
+The release-2 closure was reviewed as landed, from a clean-clone CI run, an independent decode of its records and short benches at the locked corners and five crossings. Its findings continue the table as R22 to R28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - ``doc/crossings.rst`` gives figures of an older circuit, ``crossings/crossings.toml`` has no ``extracted`` keys and no kick bench, and the thinnest cases (booster CMFB margin 53.8°, strobe margin 0.214 ns, kick dip 124.6 mV, MDAC1 output common mode 23.5 mV) sit at ff, 1.98 V and 85 °C, which neither set holds.
+     - margin
+     - ``make crossings`` on the final tree with the ``extracted`` keys of ``signoff/yanpipe.toml``, the corner ff at 1.98 V and 85 °C added, and the kick, startup and settling benches at every crossing; ``doc/crossings.rst`` rewritten from that run.
+     - Planned with the logic and flow, on the final tree. Not run yet.
+   * - R23
+     - The converter decks set ``xtrtol=2``. The tt deck at the default tolerance gives 7 of 64 codes one LSB apart and 48.94 dB against 49.12 dB, and the same loosening once turned a failing ripple row into a passing one.
+     - margin
+     - Every converter figure in the README states its tolerance. A make target runs the clean and rippled records at the default tolerance outside CI, and the README and datasheet give both figures.
+     - The tolerance is stated beside every converter figure in the README. The make target and its recorded run are planned with the logic and flow, on the final tree. Not run yet.
+   * - R24
+     - The kick bench's row says ±20 mV of common-mode error, but its decisions saw −30.8 and +18.2 mV at tt and −60.0 and +21.4 mV at ff_cold, and its trip errors were the midpoints of 12 mV brackets.
+     - cosmetic
+     - The bench holds the applied error just before each strobe and moves the ladder by it after the strobe, each search opens with an uncounted period at its threshold, and the run fails when a decision sees more than 3 mV from the target. It prints each bracket, and the row takes the bracket edge farthest from the threshold (see the design notes).
+     - ``kick`` at every corner, which prints ``applied_error_mv`` (README).
+   * - R25
+     - The 5 mV common-mode budget and the 20 mV kick rule were sized for the shared-tail comparator and no longer measure a risk, while at 20 MS/s the outputs sit 25 to 28 mV from VCM, beyond what the kick and comparator benches apply.
+     - margin
+     - The ``adc`` bench prints, for every record, the largest distance from its threshold of any decision that disagrees with its input as held at the strobe. The ``common-mode`` and ``strobe-kick`` pending rows are design targets in the design notes. The comparator bench runs at the 20 MS/s common mode as well.
+     - The project's rows ``decision_error_flash`` (37.5 mV) and ``decision_error_sub`` (75 mV) at every corner, and the stretch row ``comparator_offset_20msps``.
+   * - R26
+     - The first strobe rule watched the native half of the top-plate switch at VCMI, while the PMOS half opens as its gate rises through about 0.5 to 0.6 V, so the printed 48 to 52 ps overstated the margin at ff.
+     - cosmetic
+     - The ``clkgen`` bench takes each half's turn-off level from the kit model's threshold at the corner, with the switch's body bias (native device off below VCMI plus its threshold, lvt PMOS off above VCMI less its threshold), and the strobe must rise after the later of the two. The native half opens later, by 0.13 to 0.19 ns.
+     - ``strobe_after_switch`` at every corner (README).
+   * - R27
+     - The noise bench and the adc bench of one corner shared the ``.noise`` decks through a store keyed by their text, so one bench's figures depended on the other's run.
+     - blocks the sign-off's independence
+     - The store is gone. The ``adc`` bench prints the noise decks' own figures from its own pre-run, the noise rows read them from ``adc``, and the noise bench is gone.
+     - ``res_noise`` and ``res_noise_clkgen`` on ``adc`` at every corner.
+   * - R28
+     - CPU time differs between machines by 1.6 to 2 times, and held to two cores of the slower machine the landed CI took 108.4 of its 120 minutes.
+     - blocks every landing
+     - CI's CPU is held to 16 times the tt record's own ``cpu_s`` in the same run. The ``model`` bench runs one ngspice process a sample on the blocks each figure depends on and replaces the offset and mim benches, power and model agreement come from the ``adc`` bench's own runs, and the noise bench is gone. The README gives each bench's CPU in seconds and in tt records of the same run.
+     - CI's CPU and wall time from a clean clone, as a multiple of the tt record, in the README.
