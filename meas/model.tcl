@@ -361,7 +361,7 @@ proc model::parameters {folder {path {}}} {
     set values [noise::read_values $log]
     set vref [noise::figure $values vref_v $log]
     set parameters [dict create vref $vref noise_uv 0 \
-        seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 1}] \
+        seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}] \
         sha_gain 1 sha_offset_v [expr {[noise::figure $values offset_sha_mv $log] / 1000.0}] sha_beta $sha_beta]
     set clocked [regexp -line {^point } [converter::slurp $log]]
     if {$clocked} {
