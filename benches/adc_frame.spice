@@ -52,7 +52,8 @@ vclk clk_source 0 pulse(0 {vdd} {period / 2 - 0.5n} 1n 1n {period / 2 - 1n} {per
 rclk clk_source clk 50
 vrst rst_source 0 pulse(0 {vddd} {1.5 * period} 1n 1n 1 2)
 rrst rst_source rst_n 50
-vtest test_mode 0 0
+vtest test_source 0 0
+rtest test_source test_mode 50
 
 xdut vinp vinn vrefp vrefn vcm vcmi ibias clk rst_n test_mode
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda vssa vddd vssd yanpipe
