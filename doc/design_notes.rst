@@ -389,6 +389,9 @@ DAC steps in large signal
 Trip-point search windows
    Square 10 ns windows with 0.1 ns edges took about 370 of the trip circuit's 926 time points. Windows of sin² shape halved the time points, but the trapezoidal rule left their steps 2 to 4 % short, and a search whose decisions all fell on one side then ended with a bracket of 1.48 mV. Triangle windows of 10 ns edges, whose corners are breakpoints, give brackets of 0.72 to 0.78 mV. The three shapes cost nearly the same, 4,040 to 4,280 iterations, because the strobes set the cost, not the time points.
 
+Transient tolerance of the trip-point circuit
+   The trip-point circuit runs at ngspice's default trtol of 7, where the comparator and kick benches need 1. Rerun at trtol 1 on the first ss_cold sample (the same deck by hand), 23 of the 27 trip points moved by at most 0.015 mV and the other four by one step of the search, 0.74 to 0.77 mV, within their brackets, at 23.8 against 15.0 CPU-s. Here each input sits still for tens of nanoseconds before its strobe, and the windows end 70 ns before it, so the step control does not carry the trip point as it did on a stepped input.
+
 Taps under running strobes
    The taps sit up to 0.2 mV from their operating-point levels once the strobes run, and each unit's input follows them. Taken as inputs against the taps' last levels, the brackets spread from 0.53 to 0.90 mV (20 samples, ss_cold). The trials are now the search's own offset node, the input less its threshold at that instant.
 
