@@ -365,6 +365,9 @@ Steady common mode in the converter
 Design targets after the split tails
    The plan's 5 mV budget for the steady output common mode and its third strobe rule (a common-mode kick within 20 mV on the shared node and between a unit's gate pairs) were sized for a comparator with one shared tail, whose trip point moves with the common-mode error. With a tail for each pair the trip point follows neither, so both are design targets and no longer rows. The converter is judged on its decisions instead: the ``decision_error_flash`` and ``decision_error_sub`` rows hold, for every record, the largest distance from its threshold of any decision that disagrees with its held input, to half a flash LSB and to Vref/8. The misses stand as they were measured. The worst stage sits 15.2 mV from VCM at ff_cold, 12.5 mV at tt and 10.8 mV at ss_hot and ss_cold over samples 16 to 63, and 27.9 mV at 20 MS/s (``adc``, extracted OTA, ``xtrtol=2``, CI run of 9ef51fc). The bank dips MDAC2's output common mode by 60 to 85 mV at tt and the slow corners and 111 mV at ff_cold, and parts the m = 7 unit's gate pairs by 34 to 37 mV at the four corners (``kick``, extracted OTA, schematic comparators, ``signoff sim`` of the present bench). The comparator bench at the 20 MS/s common-mode error of either sign reads a worst nominal trip error of −2.2 mV at tt.
 
+20 MS/s at the slow corner
+   The stretch row asks for 20 MS/s at tt alone. Run at ss_cold outside every row (``signoff sim`` of the adc bench at ss_cold, which also ran the 20 MS/s point; extracted OTA, ``xtrtol=2``), the converter reads 42.49 dB, and decisions disagree with their held inputs by up to 83.7 mV for SUB2, 49.8 mV for SUB1 and 64.2 mV for the flash, past the stage's 75 mV redundancy for SUB2 and half a flash LSB for the flash: the residues have not settled when the strobes fire. At tt the same record reads 47.67 dB, with 22.1 mV for SUB2, 9.8 mV for SUB1 and 11.1 mV for the flash.
+
 Tester
 ------
 
