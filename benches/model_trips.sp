@@ -30,13 +30,16 @@ xlat1p lat1 ph1e vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=4 ad=1.45 as=2
 xlat1n lat1 ph1e vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 cwlat1 lat1 vssa 30f
 
-* successive approximation, one decision a strobe. every unit's input starts at its own
-* threshold from the taps, about the ladder midpoint, and after each decision a window
-* steps it against that decision by 24 mV, then 12 mV and so on down to 0.75 mV; seven
-* decisions reach 47 mV either side and leave a 0.75 mV bracket. each window is a triangle
-* from 10 to 30 ns after its strobe, of unit height and 10 ns area, whose corners are
-* breakpoints, so every step lands within 0.2 %; windows of sin^2 shape left the steps 2 to
-* 4 % short, and square ones with 0.1 ns edges took half the run's time points
+* successive approximation, one decision a strobe. every unit's input starts 0.375 mV, half
+* the last step, above its own threshold from the taps, about the ladder midpoint, and after
+* each decision a window steps it against that decision by 24 mV, then 12 mV and so on down
+* to 0.75 mV; seven decisions reach 47 mV either side and leave a 0.75 mV bracket. every
+* trial then sits half a step off a 0.75 mV grid about the threshold, never on it: a unit of
+* nominal devices balances there, and its latch stayed undecided through the whole window.
+* each window is a triangle from 10 to 30 ns after its strobe, of unit height and 10 ns area,
+* whose corners are breakpoints, so every step lands within 0.2 %; windows of sin^2 shape
+* left the steps 2 to 4 % short, and square ones with 0.1 ns edges took half the run's time
+* points
 vwindow2 window2 0 pulse(0 1 10n 10n 10n 1p {period})
 rwindow2 window2 0 1meg
 vwindow1 window1 0 pulse(0 1 {period / 2 + 10n} 10n 10n 1p {period})
@@ -57,7 +60,8 @@ cn n vssa {load}
 xunit p n refp refn lat q qb vdda vssa comparator
 bsearch 0 offset i = v(window) * v(step) * (v(q) > {vdd / 2} ? -1n : 1n) / 10.001n
 coffset offset 0 1n
-roffset offset 0 1e12
+roffset offset start 1e12
+vstart start 0 {first_step / 64}
 .ends trip_search
 
 * sub1 behind the sha's output with mdac1's 0.42 pF
@@ -142,7 +146,8 @@ let steps = @vsteps[dc]
 
 * every decision with the unit's input less its threshold from the taps, 1 ns before its
 * strobe, which is the search's own offset node; the taps' own levels move by about 0.2 mV
-* once the strobes run, and the input follows them. a strobe's decision is read 5 ns after it
+* once the strobes run, and the input follows them. a strobe's decision is read 9 ns after it,
+* just before its window opens, which gives a trial close to its trip point the most time
 let supply = @vdda[dc]
 let half = supply / 2
 echo "trip_supply_v = $&supply"
@@ -159,7 +164,7 @@ foreach group lat2 lat1
     let after = (s - shift) * period - 5n
     meas tran strobe_at when v($group)=$&half rise=1 td=$&after
     let before = strobe_at - 1n
-    let settled = strobe_at + 5n
+    let settled = strobe_at + 9n
     foreach unit $units
       meas tran offset find v(x{$unit}.offset) at=$&before
       meas tran decided find v($unit) at=$&settled

@@ -398,6 +398,9 @@ Transient tolerance of the trip-point circuit
 Taps under running strobes
    The taps sit up to 0.2 mV from their operating-point levels once the strobes run, and each unit's input follows them. Taken as inputs against the taps' last levels, the brackets spread from 0.53 to 0.90 mV (20 samples, ss_cold). The trials are now the search's own offset node, the input less its threshold at that instant.
 
+Trip search on nominal devices
+   The converter bench's block decks run the trip-point circuit without mismatch. In the first clean-clone CI run with them, the decks at ss_hot, ss_cold and ff_cold stopped: SUB2's unit 0 read one side at every trial, or no decision at all (0.93 V of 1.98 V, ff_cold), at its first trial. That trial sat exactly on the threshold, where a unit of nominal devices is balanced, and with no noise in the transient its latch stayed undecided into the window, which then stepped the input the other way from the decision that was read 5 ns after the strobe. Read at 9 ns instead, the tt deck failed the same way on unit 3. Each search now starts half its last step, 0.375 mV, above the threshold, so no trial lands on it, and reads each decision 9 ns after its strobe, just before its window. The four corners' nominal decks then gave every trip point within one bracket (0.73 to 0.75 mV) of its threshold (trip decks of that CI run's folders, rerun by hand). The mismatch samples had not shown it, because their trip points lie millivolts from the threshold.
+
 Clocked MDAC transfers
    At tt without mismatch the clocked circuit gives MDAC1 a gain 0.19 % above its static gain of 3.999 and MDAC2 one 0.49 % below it (hand run of the adc-side block decks with the header and cells of ``signoff sim`` run folders). The level that MDAC1 holds reads 0.175 % above its source's at the instant its top plate opens. The cause of either was not traced.
 
