@@ -46,12 +46,12 @@ The plan was reviewed twice before design work, by reading and hand calculation.
      - At 8 mV of comparator offset sigma, 0.5 LSB of DNL is only 3.3 sigma, and the outer flash taps double any common-mode error.
      - blocks
      - Offset sigma of 5 mV or less at the centre tap. Each signal input is paired against its tap. Output common mode within 5 mV of the ladder midpoint.
-     - ``comparator_offset`` at m = 0 and m = 7 with 20 mismatch samples at tt and ss_cold. DNL, INL and missing codes come with the model.
+     - ``comparator_offset`` at m = 0 and m = 7 with 20 mismatch samples at tt and ss_cold. ``dnl``, ``inl`` and ``missing_codes`` on the ``model`` bench at ss_hot and ss_cold, ten samples each (README).
    * - R8
      - Untrimmed OTA offsets move all 15 flash levels together by about 57 mV (one sigma), so half of good parts would fail a 37.5 mV limit on raw flash levels.
      - blocks
      - Flash levels are judged after removing the shift of their stage-2 segment, and stage-2 levels after removing the shift of their stage-1 segment (see S1 for the statistic).
-     - Not built yet: the tester comes with the model release. Listed in ``signoff/pending``.
+     - The tester (``meas/tester.tcl``) and its cases in ``tests/tester.test``, and ``tester_error`` on the ``model`` bench at ss_hot and ss_cold (README).
    * - R9
      - Twelve full-converter transients at 6 to 12 CPU-minutes each do not fit a 30-minute CI run on 8 cores.
      - blocks the CI aim
@@ -145,7 +145,7 @@ The release-2 converter was reviewed as landed, from its netlists, a clean-clone
      - An OTA offset in the SHA, MDAC1 or MDAC2 reaches the input as Vos_sha/0.84 + Vos1/(4 × 0.21) + Vos2/(16 × 0.21), which RSD cannot remove. The −0.1 dBFS test sine left 6.9 mV before the code saturates, while the worst SHA sample alone was 13.6 mV at the input, and the three separate offset rows each allowed more than the headroom.
      - blocks
      - The converter benches' test level is −0.5 dBFS, which leaves 0.6 V × (1 − 10^−0.025) = 33.5 mV. One project row, ``offset_total``, holds the sum above for each mismatch sample of the ``offset`` bench, and it replaces the three separate rows.
-     - ``offset_total`` at ss_hot and ss_cold over 20 samples (results in the README). The model's SNDR over its slow-corner samples comes with the model.
+     - ``offset_total`` on the ``model`` bench at ss_hot and ss_cold over 20 samples, and that bench's ``sndr_db``, the model's SNDR with each sample's mismatch, printed for every sample (results in the README).
    * - R20
      - The comparator bench held the signal common mode 5 mV above the ladder midpoint, where the converter sits 8.0 to 11.5 mV from VCM. The m = 7 unit trips at about twice that error, and its decision at −12.2 mV took 1.65 ns, more than the clock generator's second strobe rule allowed for.
      - blocks
@@ -202,4 +202,4 @@ The release-2 closure was reviewed as landed, from a clean-clone CI run, an inde
      - CPU time differs between machines by 1.6 to 2 times, and held to two cores of the slower machine the landed CI took 108.4 of its 120 minutes.
      - blocks every landing
      - CI's CPU is held to 16 times the tt record's own ``cpu_s`` in the same run. The ``model`` bench runs one ngspice process a sample on the blocks each figure depends on and replaces the offset and mim benches, power and model agreement come from the ``adc`` bench's own runs, and the noise bench is gone. The README gives each bench's CPU in seconds and in tt records of the same run.
-     - CI's CPU and wall time from a clean clone, as a multiple of the tt record, in the README.
+     - CI's CPU and wall time from a clean clone, as a multiple of the tt record, in the README: 10,162 CPU-s, 14.94 tt records of 680.3 CPU-s, in 23.0 minutes on eight cores (CI run of e31b155). Not yet run on two cores.
