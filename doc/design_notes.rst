@@ -359,8 +359,8 @@ Common mode stored at the end of the SHA's hold
 Ripple loss at ss_cold
    The ripple bench's 50 mVpp square wave on VDDA costs 1.515 dB of SNDR at ss_cold (48.83 dB clean, 47.31 dB rippled), 0.72 dB at ss_hot and −0.20 dB at tt (CI run of commit 92877ab, extracted OTA), against 1.5 dB. Before the split-tail comparators, the 100 kΩ gate filters and the CMFB changes the same bench gave 0.27 to 0.29 dB (CI run of 61f745c). The rippled records' worst steady output common mode is 16.8 to 18.8 mV from VCM. Two of the changes could carry the supply: each comparator's tail current comes from VDDA through 150 kΩ, so it moves by about 5 % with the ripple, and the sink replica sets ``vcmref`` from a new mirror ratio. Neither was run apart, and no fix has been tried. With ``xtrtol=2`` on the converter decks the same bench reads 1.360 dB at ss_cold, 1.201 dB at ss_hot and 0.578 dB at tt (CI, commit 1a8a0e9), within the limit, and the row left ``signoff/pending``; the spread between the two settings is discussed under "Loose transient tolerance".
 
-Ripple loss at tt after the test mode
-   The rippled tt record read 49.063 dB against the clean record's 49.171 dB (0.108 dB) in release 2's CI. In the clean-clone CI of e31b155 it reads 49.171 dB, the clean record's figure, as at ss_hot and ss_cold (0.000 dB at all three; ``adc``, extracted OTA, ``xtrtol=2``). Between the two the circuit changed only in the logic: TEST_MODE comes through 50 Ω and enters the d_cosim instance as one more port. The two tt records were not compared code by code; at 64 samples one code moved by 1 LSB shifts SNDR by about 0.1 to 0.5 dB, and R23's run at the default tolerance is the check of how far such a move reaches.
+Order of the extracted capacitors
+   A second clean-clone CI of the same circuit (b47a54e, whose changes from e31b155 are documents and the pending list's text) read 49.035 dB at ff_cold against 49.267 dB, 49.063 dB against 49.171 dB for the rippled tt record (49.063 dB in release 2's CI), and a flash decision 0.12 mV from its threshold at ff_cold against none (``adc``, extracted OTA, ``xtrtol=2``). The extracted OTA held the same 560 capacitors with the same values in another order: Magic writes them in an order that changes between runs, and the order of the cards changes the simulator's rounding, which a decision near its threshold carries into a code. ``layout/extract.tcl`` now writes them sorted by their nets and value, so every extraction gives the same netlist byte for byte. With the rounding alone, a record's SNDR moved by up to 0.23 dB between the two runs, as it does with the transient tolerance (R23). That run failed: signoff took the 0.12 mV for a unit slip against the 37.5 mV limit, and the adc bench now lists both decision errors, like the ripple loss, as printed in their rows' units.
 
 Steady common mode in the converter
    With the replica, the sharing switches and the SHA's CMFB phases changed, the adc bench still reads a worst steady common mode of 8.7 mV at tt and 8.6 mV at ss_cold over samples 16 to 63 (extracted OTA). Read from the same tt record, each stage's common mode at its reading time averages −2.0 mV for the SHA, −4.3 mV for MDAC1 and −2.4 mV for MDAC2, and moves from sample to sample over −5.5 to +1.3 mV, −8.7 to −1.6 mV and −6.0 to −0.1 mV. The spread hardly follows the size of the differential output (correlation −0.05 to −0.23), so it is not the CMFB's sense caps. Each stage's outputs carry a bank's kick of 64 to 113 mV of common mode at every strobe, and the sample-to-sample part may come from how much of that is left when the CMFB refreshes; this was not traced. The budget is now a design target (see "Design targets after the split tails").

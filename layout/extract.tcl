@@ -92,6 +92,7 @@ proc owner {model w l nets} {
 proc merge {cell} {
     global ports devices
     set lines {}
+    set caps {}
     set farads 0.0
     set dropped 0
     set count 0
@@ -121,8 +122,15 @@ proc merge {cell} {
             set value [farads $value]
             if {$a eq $b || $value <= 0} continue
             set farads [expr {$farads + $value}]
-            lappend lines [format "Cw%d %s %s %.6g" [llength $lines] $a $b $value]
+            lappend caps [list {*}[lsort [list $a $b]] $value]
         }
+    }
+
+    # magic writes its capacitors in an order that changes from run to run, and the order of
+    # the cards moves the simulator's rounding; sorted by nets and value, every run reads alike
+    foreach cap [lsort -index 1 [lsort -index 0 [lsort -real -index 2 $caps]]] {
+        lassign $cap a b value
+        lappend lines [format "Cw%d %s %s %.6g" [llength $lines] $a $b $value]
     }
 
     # one line per schematic device, drain and source sides summed apart
