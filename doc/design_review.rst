@@ -202,4 +202,4 @@ The release-2 closure was reviewed as landed, from a clean-clone CI run, an inde
      - CPU time differs between machines by 1.6 to 2 times, and held to two cores of the slower machine the landed CI took 108.4 of its 120 minutes.
      - blocks every landing
      - CI's CPU is held to 16 times the tt record's own ``cpu_s`` in the same run. The ``model`` bench runs one ngspice process a sample on the blocks each figure depends on and replaces the offset and mim benches, power and model agreement come from the ``adc`` bench's own runs, and the noise bench is gone. The README gives each bench's CPU in seconds and in tt records of the same run.
-     - CI's CPU and wall time from a clean clone, as a multiple of the tt record, in the README: 10,162 CPU-s, 14.94 tt records of 680.3 CPU-s, in 23.0 minutes on eight cores (CI run of e31b155). Not yet run on two cores.
+     - CI's CPU and wall time from a clean clone, as a multiple of the tt record, in the README: 10,698 CPU-s, 15.13 tt records of 707.0 CPU-s, in 24.3 minutes on eight cores (CI run of 136c063). Not yet run on two cores.

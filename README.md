@@ -14,20 +14,20 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-"CI" is the clean-clone run of `.ci/run` on commit e31b155 (`signoff run`, eight cores, 172 passed, 0 failed, `SIGNOFF OPEN`), whose figures are read from its run folders. The OTA and its CMFB are simulated from the project's own extraction of their layouts (one device per schematic device, Magic's wiring capacitance, no resistance), every other cell from its schematic, and the logic where it is simulated on transistors from its Yosys netlist on the kit's standard cells. The converter benches drive a sine at −0.5 dBFS, 0.567 V peak differential against the 0.6 V of full scale (1.2 Vpp), which leaves 33.5 mV for the untrimmed offset of the three OTAs before the code saturates at 0 or 255. The converter decks run at `xtrtol=2`, which ngspice otherwise holds at 1 beside the logic's XSPICE devices; the comparator and kick decks at `trtol=1`; every other deck at ngspice's defaults. The run of the converter at the default tolerance (R23 in the design review) has not been made on this tree. The mismatch figures come from fixed-seed samples at each corner named, 20 a corner unless the row says otherwise. The worst corner is named.
+"CI" is the clean-clone run of `.ci/run` on commit 136c063 (`signoff run`, eight cores, 172 passed, 0 failed, `SIGNOFF OPEN`), whose figures are read from its run folders. The OTA and its CMFB are simulated from the project's own extraction of their layouts (one device per schematic device, Magic's wiring capacitance, no resistance), every other cell from its schematic, and the logic where it is simulated on transistors from its Yosys netlist on the kit's standard cells. The converter benches drive a sine at −0.5 dBFS, 0.567 V peak differential against the 0.6 V of full scale (1.2 Vpp), which leaves 33.5 mV for the untrimmed offset of the three OTAs before the code saturates at 0 or 255. The converter decks run at `xtrtol=2`, which ngspice otherwise holds at 1 beside the logic's XSPICE devices; the comparator and kick decks at `trtol=1`; every other deck at ngspice's defaults. The run of the converter at the default tolerance (R23 in the design review) has not been made on this tree. The mismatch figures come from fixed-seed samples at each corner named, 20 a corner unless the row says otherwise. The worst corner is named.
 
 | row | limit | result | worst at | bench | view | tolerance | run | status |
 |---|---|---|---|---|---|---|---|---|
 | SNDR, typical | ≥ 44 dB | 49.17 dB | tt | adc | extracted OTA | xtrtol=2 | CI | met |
 | SNDR, every corner | ≥ 44 dB | 48.81 dB (49.17 tt, 49.55 ss_hot, 49.27 ff_cold) | ss_cold | adc | extracted OTA | xtrtol=2 | CI | met |
-| SNDR loss with supply ripple | ≤ 1.5 dB | 0.000 dB at tt, ss_hot and ss_cold (the rippled records read the clean records' 49.171, 49.548 and 48.811 dB) | tt | adc | extracted OTA | xtrtol=2 | CI | met |
+| SNDR loss with supply ripple | ≤ 1.5 dB | 0.108 dB (49.171 dB clean, 49.063 dB rippled); 0.000 dB at ss_hot and ss_cold | tt | adc | extracted OTA | xtrtol=2 | CI | met |
 | power at 10 MS/s | ≤ 18 mW | 4.877 mW: VDDA 4.849 mW over the clean record, logic 0.028 mW (VDDA alone 4.165 ss_hot, 3.935 ss_cold, 5.653 ff_cold) | tt | adc | extracted OTA, logic on kit cells | xtrtol=2; logic deck default | CI | met |
-| model against transistors | ≤ 1.5 dB | 0.514 dB (model 49.685 dB against 49.171 dB); printed at the other corners: 1.146 ss_hot, 0.013 ss_cold, 0.220 ff_cold, 1.649 at 20 MS/s | tt | adc | model on extracted-OTA block decks | default | CI | met |
+| model against transistors | ≤ 1.5 dB | 0.317 dB (model 49.487 dB against 49.171 dB); printed at the other corners: 1.146 ss_hot, 0.013 ss_cold, 0.220 ff_cold, 1.616 at 20 MS/s | tt | adc | model on extracted-OTA block decks | default | CI | met |
 | DNL, 10 samples a corner | ±0.5 LSB | 0.280 LSB (0.104 to 0.280 over all 40 samples) | ss_hot | model | model on schematic comparators, extracted OTA | default | CI | met |
 | INL, 10 samples a corner | ±1 LSB | 0.268 LSB (0.123 to 0.268 over all 40 samples) | ss_hot | model | model, as above | default | CI | met |
 | missing codes, 10 samples a corner | 0 | 0 in every sample | every sample | model | model, as above | default | CI | met |
-| flash decisions against their held input | ≤ 37.5 mV | 0 mV at all four corners, clean and rippled (11.31 mV at 20 MS/s, outside the row) | every corner | adc | extracted OTA | xtrtol=2 | CI | met |
-| sub-ADC decisions against their held input | ≤ 75 mV | 0 mV at all four corners, clean and rippled (22.08 mV at 20 MS/s, outside the row) | every corner | adc | extracted OTA | xtrtol=2 | CI | met |
+| flash decisions against their held input | ≤ 37.5 mV | 0 mV at all four corners (0.13 mV in the rippled tt record; 11.14 mV at 20 MS/s, outside the row) | every corner | adc | extracted OTA | xtrtol=2 | CI | met |
+| sub-ADC decisions against their held input | ≤ 75 mV | 0 mV at all four corners, clean and rippled (22.11 mV at 20 MS/s, outside the row) | every corner | adc | extracted OTA | xtrtol=2 | CI | met |
 | tester against the model's transition levels | ≤ 1.17 mV | 0.100 mV (0.083 to 0.100), no level flagged | ss_hot | model | model, as above | default | CI | met |
 | untrimmed offset of the three OTAs at the input | ±33.5 mV | 12.55 mV (−11.19 to 12.55 mV) | ss_cold | model | extracted OTA | default | CI | met |
 | MDAC1 gain and DAC steps from MIM ratios | ±0.78 % | −0.183 % (DAC step 1; gain −0.118 to 0.060 %) | ss_hot | model | extracted OTA | default | CI | met |
@@ -39,7 +39,7 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 | MDAC1 loop crossover, real sub-ADC and flash loads | ≥ 32 MHz (48 at tt) | 44.3 MHz (54.9 at tt, 59.4 ss_cold, 67.2 ff_cold) | ss_hot | loop | extracted OTA | default | CI | met |
 | SHA gain error after power-up | ≤ 0.5 % | 0.022 % (0.018 % tt) | ss_cold | startup | extracted OTA | default | CI | met |
 | comparator trip error in the bank at the converter's common-mode error, both signs | ±37.5 mV | 6.74 mV at tt, 6.47 mV at ss_cold; −2.25 mV nominal at the 20 MS/s common mode | tt | comparator | schematic | trtol=1 | CI | met |
-| flash bank trip error on MDAC2's output, ±20 mV common mode held within 3 mV | ±37.5 mV | 13.96 mV, the bracket edge farthest from the threshold (13.04 tt, 13.34 ss_cold, 12.66 ff_cold); applied error within 2.01 mV | ss_hot | kick | extracted OTA | trtol=1 | CI | met |
+| flash bank trip error on MDAC2's output, ±20 mV common mode held within 3 mV | ±37.5 mV | 13.97 mV, the bracket edge farthest from the threshold (13.04 tt, 13.34 ss_cold, 12.66 ff_cold); applied error within 2.03 mV | ss_hot | kick | extracted OTA | trtol=1 | CI | met |
 | DAC level against the decision count, 64 patterns | 0 errors | 0 | every corner | dac | extracted OTA | default | CI | met |
 | switch on-resistance and spread over 0.45 to 1.15 V | ≤ 300 Ω, ≤ 150 Ω | 269.3 Ω at ss_hot, 62.5 Ω spread at ss_cold | ss_hot | tgate | schematic | default | CI | met |
 | clock non-overlap | ≥ 0.3 ns (1 ns at tt) | 0.782 ns (1.110 ns at tt) | ff_cold | clkgen | schematic | default | CI | met |
@@ -52,7 +52,7 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | | | not built |
 | SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.67 dB | tt | adc | extracted OTA | xtrtol=2 | CI | met |
 
-The trip sigma of the comparator units misses the plan's 5 mV at sub1_0 (5.69 mV), sub1_1, sub1_2, sub2_2, flash units 1, 2, 3, 8 and 13 (5.98 mV) at ss_hot and at sub1_0, flash 2 and flash 13 at ss_cold, from 20 samples with brackets of 0.72 to 0.76 mV; it stands in `signoff/pending`, while every trip error in the comparator and kick benches stays within 37.5 mV and DNL within 0.28 LSB. The steady output common mode (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, 27.9 mV at 20 MS/s, against 5 mV) and the bank's kick (a common-mode dip of 60 to 111 mV against 20 mV) are design targets in the design notes; the decision-error rows judge what they could cost. `signoff/pending` lists every row not met and every part not built.
+The trip sigma of the comparator units misses the plan's 5 mV at sub1_0 (5.69 mV), sub1_1, sub1_2, sub2_2, flash units 1, 2, 3, 8 and 13 (5.98 mV) at ss_hot and at sub1_0, flash 2 and flash 13 at ss_cold, from 20 samples with brackets of 0.72 to 0.76 mV; it stands in `signoff/pending`, while every trip error in the comparator and kick benches stays within 37.5 mV and DNL within 0.28 LSB. The steady output common mode (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, 27.9 mV at 20 MS/s, against 5 mV; `adc`) and the bank's kick (a common-mode dip of 60 to 111 mV against 20 mV; `kick`) are design targets in the design notes; the decision-error rows judge what they could cost. `signoff/pending` lists every row not met and every part not built.
 
 The drawn OTA covers 11,824 µm² and the CMFB 1,079 µm² (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS.
 
@@ -66,36 +66,38 @@ Beside its records, the converter bench at each corner runs one more ngspice pro
 
 ## CPU
 
-The tt converter record of the CI run cost 680.3 CPU-s (`cpu_s`), beside the other runs on eight cores; the tt deck of commit b54fee8, run alone on a core of its own on the machine that measured release 2, took 446 CPU-s against the plan's 480 s. Each figure below is from the CI run of e31b155 and is given in seconds and in tt records of that run: `cpu_s` and its parts as the `adc` and `model` benches print them, and for the deck benches the analysis times that ngspice prints in their logs. The loop, dac, cosim, ota_gain and tgate decks print none, so theirs are the user and system time (`/usr/bin/time`) of their CI decks rerun by hand from that run's folders after it, on the machine with no other load.
+The tt converter record of the CI run cost 707.0 CPU-s (`cpu_s`), beside the other runs on eight cores; the tt deck of commit b54fee8, run alone on a core of its own on the machine that measured release 2, took 446 CPU-s against the plan's 480 s. Each figure below is from the CI run of 136c063 and is given in seconds and in tt records of that run: `cpu_s` and its parts as the `adc` and `model` benches print them, and for the deck benches the analysis times that ngspice prints in their logs. The loop, dac, cosim, ota_gain and tgate decks print none, so theirs are the user and system time (`/usr/bin/time`) of the same decks of the CI run of e31b155, rerun by hand from its folders after it, on the machine with no other load; their circuits differ from 136c063's only in the order of the extracted capacitors.
 
 | bench | runs in CI | CPU a run | CPU in CI | tt records | budget |
 |---|---|---|---|---|---|
-| adc, clean records | 5 (four corners and 20 MS/s) | 659 to 763 s | 3,509 s | 5.16 | 480 s a tt record on a core of its own |
-| adc, rippled records | 3 | 666 to 726 s | 2,085 s | 3.06 | |
-| adc, noise pre-run | 5 | 42 to 47 s | 223 s | 0.33 | |
-| adc, nominal block decks and the model's sine | 5 | 53 to 86 s | 305 s | 0.45 | |
-| adc, synthesized logic on transistors | 1 (tt) | 75.5 s | 75.5 s | 0.11 | |
-| adc, additions at tt (noise, blocks and model, logic) | | 178.6 s | | 0.26 | 0.35 tt records a corner |
-| model, one mismatch sample | 40 | 12.8 to 23.4 s (17.1 s mean) | 683 s | 1.00 | 0.04 tt records (27.2 s) a sample |
-| comparator, 40 mismatch samples and the nominal 20 MS/s run | 41 | 21.6 to 66.1 s | 1,497 s | 2.20 | |
-| kick | 4 | 204 to 249 s | 877 s | 1.29 | |
-| startup | 4 | 76 to 109 s | 339 s | 0.50 | |
-| settling | 4 | 61 to 128 s | 336 s | 0.49 | |
+| adc, clean records | 5 (four corners and 20 MS/s) | 696 to 787 s | 3,648 s | 5.16 | 480 s a tt record on a core of its own |
+| adc, rippled records | 3 | 695 to 774 s | 2,174 s | 3.07 | |
+| adc, noise pre-run | 5 | 46 to 62 s | 261 s | 0.37 | |
+| adc, nominal block decks and the model's sine | 5 | 65 to 118 s | 391 s | 0.55 | |
+| adc, synthesized logic on transistors | 1 (tt) | 73.4 s | 73.4 s | 0.10 | |
+| adc, additions at tt (noise, blocks and model, logic) | | 203.2 s | | 0.29 | 0.35 tt records a corner |
+| model, one mismatch sample | 40 | 13.8 to 21.2 s (16.5 s mean) | 660 s | 0.93 | 0.04 tt records (28.3 s) a sample |
+| comparator, 40 mismatch samples and the nominal 20 MS/s run | 41 | 23.2 to 59.0 s | 1,500 s | 2.12 | |
+| kick | 4 | 206 to 240 s | 890 s | 1.26 | |
+| startup | 4 | 68 to 93 s | 337 s | 0.48 | |
+| settling | 4 | 65 to 155 s | 455 s | 0.64 | |
 | loop | 4 | 63.9 s at tt | | 0.09 a run | |
 | dac | 4 | 21.9 s at tt | | 0.03 a run | |
-| clkgen | 4 | 4.4 to 4.9 s | 18 s | 0.03 | |
+| clkgen | 4 | 4.6 to 5.0 s | 19 s | 0.03 | |
 | cosim | 1 | 4.2 s | 4.2 s | 0.006 | |
 | ota_gain | 4 | 1.4 s at tt | | 0.002 a run | |
-| tgate | 2 | 0.2 s at ss_hot | | 0.0004 a run | |
+| tgate | 2 | 0.2 s at ss_hot | | 0.0003 a run | |
 
-Two clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this tree's commits:
+Four clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this release's commits:
 
 | commit | cores | wall time | CPU (user and system) | tt record `cpu_s` | CPU in tt records | result |
 |---|---|---|---|---|---|---|
 | d49fb36 | 8 | 18.7 min | 8,197 s (8,097 s and 101 s) | 557.2 s | 14.7 | failed: the nominal trip search stopped at ss_hot, ss_cold and ff_cold (design notes, "Trip search on nominal devices"), so three corners ran no model sine |
 | e31b155 | 8 | 23.0 min | 10,162 s (10,053 s and 109 s) | 680.3 s | 14.94 | 172 passed, 0 failed, `SIGNOFF OPEN` |
+| b47a54e | 8 | 24.3 min | 10,858 s (10,745 s and 112 s) | 734.9 s | 14.77 | failed: a flash decision 0.12 mV from its threshold at ff_cold, which signoff read as a unit slip; its figures had moved with the order of Magic's capacitors (design notes, "Order of the extracted capacitors") |
+| 136c063 | 8 | 24.3 min | 10,698 s (10,587 s and 111 s) | 707.0 s | 15.13 | 172 passed, 0 failed, `SIGNOFF OPEN` |
 
-CI's CPU is held to 16 tt records of the same run. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this tree has not been run on two cores.
+CI's CPU is held to 16 tt records of the same run. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
 
 ## Use
 
