@@ -96,7 +96,7 @@ Five clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this relea
 | e31b155 | 8 | 23.0 min | 10,162 s (10,053 s and 109 s) | 680.3 s | 14.94 | 172 passed, 0 failed, `SIGNOFF OPEN` |
 | b47a54e | 8 | 24.3 min | 10,858 s (10,745 s and 112 s) | 734.9 s | 14.77 | failed: a flash decision 0.12 mV from its threshold at ff_cold, which signoff read as a unit slip; its figures had moved with the order of Magic's capacitors (design notes, "Order of the extracted capacitors") |
 | 136c063 | 8 | 24.3 min | 10,698 s (10,587 s and 111 s) | 707.0 s | 15.13 | 172 passed, 0 failed, `SIGNOFF OPEN` |
-| 2ec7b84 | 8 | 23.1 min | 10,249 s (10,149 s and 101 s) | 722.3 s | 14.19 | 172 passed, 0 failed, `SIGNOFF OPEN`; documents changed since 136c063, and every figure of the run folders equals that run's, CPU aside, with the extracted netlists byte for byte the same |
+| 2ec7b84 | 8 | 23.1 min | 10,249 s (10,149 s and 101 s) | 722.3 s | 14.19 | 172 passed, 0 failed, `SIGNOFF OPEN`; only documents changed since 136c063, and every figure that the README takes from the run folders equals that run's, CPU aside, with the extracted netlists byte for byte the same |
 
 CI's CPU is held to 16 tt records of the same run. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
 
