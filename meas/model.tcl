@@ -132,25 +132,11 @@ proc model::sine_sndr {parameters noise_uv} {
     if {![string is double -strict $noise_uv] || $noise_uv < 0} {
         error "noise '$noise_uv' is not a level in uV"
     }
-    set values [read_parameters $parameters]
+    set values [record::read_values $parameters {}]
     dict set values noise_uv $noise_uv
     set root [file rootname $parameters]
     set noisy [write_parameters ${root}_noise.txt $values]
     sndr::measure [sine_codes $noisy ${root}_sine.txt] 29
-}
-
-proc model::read_parameters {path} {
-    set values [dict create]
-    set number 0
-    foreach line [split [converter::slurp $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            error "$path line $number: '$line' is not a key and a value"
-        }
-        dict set values {*}$line
-    }
-    return $values
 }
 
 # every input at which each unit turns over, as the model's own equations give them

@@ -217,7 +217,7 @@ proc blocks_log {{points {}}} {
 test model-parameters-static {a static run gives the mim gain, the offsets in volts and no settling} -body {
     set folder [blocks_log]
     set values [model::parameters $folder [file join $folder parameters.txt]]
-    set written [model::read_parameters [file join $folder parameters.txt]]
+    set written [record::read_values [file join $folder parameters.txt] {}]
     list [format %.4f [dict get $values mdac1_gain]] [dict get $values mdac2_dac2] [dict get $values sha_offset_v] \
         [format %.6f [dict get $values mdac1_offset_v]] [dict get $values mdac2_settling] \
         [expr {abs([dict get $values sub2_trip_3] - 0.080) < 0.000375}] [expr {$written eq $values}]
