@@ -88,7 +88,7 @@ The tt converter record of the CI run cost 707.0 CPU-s (`cpu_s`), beside the oth
 | ota_gain | 4 | 1.4 s at tt | | 0.002 a run | |
 | tgate | 2 | 0.2 s at ss_hot | | 0.0003 a run | |
 
-Five clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this release's commits:
+Six clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this release's commits:
 
 | commit | cores | wall time | CPU (user and system) | tt record `cpu_s` | CPU in tt records | result |
 |---|---|---|---|---|---|---|
@@ -97,8 +97,9 @@ Five clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this relea
 | b47a54e | 8 | 24.3 min | 10,858 s (10,745 s and 112 s) | 734.9 s | 14.77 | failed: a flash decision 0.12 mV from its threshold at ff_cold, which signoff read as a unit slip; its figures had moved with the order of Magic's capacitors (design notes, "Order of the extracted capacitors") |
 | 136c063 | 8 | 24.3 min | 10,698 s (10,587 s and 111 s) | 707.0 s | 15.13 | 172 passed, 0 failed, `SIGNOFF OPEN` |
 | 2ec7b84 | 8 | 23.1 min | 10,249 s (10,149 s and 101 s) | 722.3 s | 14.19 | 172 passed, 0 failed, `SIGNOFF OPEN`; only documents changed since 136c063, and every figure that the README takes from the run folders equals that run's, CPU aside, with the extracted netlists byte for byte the same |
+| ae3a424 | 8 | 22.7 min | 9,931 s (9,821 s and 109 s) | 645.0 s | 15.40 | 172 passed, 0 failed, `SIGNOFF OPEN`; the model's parameter files read by the record's reader, and every figure that the README takes from the run folders equals 136c063's, CPU aside |
 
-CI's CPU is held to 16 tt records of the same run. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
+CI's CPU is held to 16 tt records of the same run; with the same work, the tt record's own `cpu_s` moved from 645 to 735 s with the load beside it, so the ratio ran from 14.2 to 15.4. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
 
 ## Use
 
