@@ -85,7 +85,7 @@ C {lab_pin.sym} 980 300 0 0 {name=l34 lab=ncas_level}
 C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=vssa}
 C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vssa}
 T {triode, sets sink vds} 1060 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MR1 L=0.5 W=22 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MR1 L=1 W=44 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1980 600 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 2020 630 0 1 {name=l67 lab=vssa}
 C {lab_pin.sym} 2020 600 0 1 {name=l68 lab=vssa}
 T {tail} 2060 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=M4 L=0.5 W=220 nf=20 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=M4 L=1 W=440 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 2480 600 0 0 {name=l70 lab=pfold}
 C {lab_pin.sym} 2520 630 0 1 {name=l71 lab=fold1}
 C {lab_pin.sym} 2520 600 0 1 {name=l72 lab=vdda}
 T {fixed bias, so vdda ripple leaves the current alone} 2560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M5 L=0.5 W=220 nf=20 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M5 L=1 W=440 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -174,8 +174,8 @@ C {lab_pin.sym} 20 870 0 1 {name=l73 lab=vdda}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=pfold}
 C {lab_pin.sym} 20 930 0 1 {name=l75 lab=fold2}
 C {lab_pin.sym} 20 900 0 1 {name=l76 lab=vdda}
-T {vdsat under 0.15 v} 60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 900 0 0 {name=M6 L=0.35 W=60 nf=6 mult=1
+T {1 um: output resistance at 1.62 v and 85 c} 60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 900 0 0 {name=M6 L=0.35 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 480 900 0 0 {name=l78 lab=pcg1}
 C {lab_pin.sym} 520 930 0 1 {name=l79 lab=outn}
 C {lab_pin.sym} 520 900 0 1 {name=l80 lab=vdda}
 T {lvt: gate within booster range} 560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=M7 L=0.35 W=60 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=M7 L=0.35 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1020 870 0 1 {name=l81 lab=fold2}
 C {lab_pin.sym} 980 900 0 0 {name=l82 lab=pcg2}
 C {lab_pin.sym} 1020 930 0 1 {name=l83 lab=outp}
 C {lab_pin.sym} 1020 900 0 1 {name=l84 lab=vdda}
-T {lvt: gate within booster range} 1060 830 0 0 0.2 0.2 {}
+T {wide: low vdsat at the ends of the swing} 1060 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=M8 L=0.3 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -229,7 +229,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=cmc}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=vssa}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=vssa}
 T {cmfb control, referred to vssa} 60 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MN1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 480 1200 0 0 {name=l102 lab=fold1}
 C {lab_pin.sym} 520 1230 0 1 {name=l103 lab=nbt}
 C {lab_pin.sym} 520 1200 0 1 {name=l104 lab=vssa}
 T {booster pair} 560 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN2 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1020 1170 0 1 {name=l105 lab=nbf2}
 C {lab_pin.sym} 980 1200 0 0 {name=l106 lab=fold2}
 C {lab_pin.sym} 1020 1230 0 1 {name=l107 lab=nbt}
 C {lab_pin.sym} 1020 1200 0 1 {name=l108 lab=vssa}
-T {booster pair} 1060 1130 0 0 0.2 0.2 {}
+T {large: its offset moves the fold nodes} 1060 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MN3 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -310,7 +310,7 @@ C {lab_pin.sym} 1480 1500 0 0 {name=l134 lab=ncas_level}
 C {lab_pin.sym} 1520 1530 0 1 {name=l135 lab=nbs2}
 C {lab_pin.sym} 1520 1500 0 1 {name=l136 lab=vssa}
 T {cascode} 1560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MN10 L=0.5 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MN10 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1980 1500 0 0 {name=l138 lab=bnc_i}
 C {lab_pin.sym} 2020 1530 0 1 {name=l139 lab=vssa}
 C {lab_pin.sym} 2020 1500 0 1 {name=l140 lab=vssa}
 T {equals cmfb diode} 2060 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=MN11 L=0.5 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=MN11 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -328,11 +328,11 @@ C {lab_pin.sym} 2480 1500 0 0 {name=l142 lab=bnc_i}
 C {lab_pin.sym} 2520 1530 0 1 {name=l143 lab=vssa}
 C {lab_pin.sym} 2520 1500 0 1 {name=l144 lab=vssa}
 T {equals cmfb diode} 2560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CN1 W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CN1 W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l145 lab=bno1}
 C {lab_pin.sym} 0 1830 0 1 {name=l146 lab=vdda}
 T {sets booster crossover} 60 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1800 0 0 {name=CN2 W=6.9 L=6.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1800 0 0 {name=CN2 W=7.8 L=7.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 500 1770 0 1 {name=l147 lab=bno2}
 C {lab_pin.sym} 500 1830 0 1 {name=l148 lab=vdda}
 T {sets booster crossover} 560 1730 0 0 0.2 0.2 {}
@@ -390,7 +390,7 @@ C {lab_pin.sym} 480 2100 0 0 {name=l170 lab=ibias}
 C {lab_pin.sym} 520 2130 0 1 {name=l171 lab=nbtb}
 C {lab_pin.sym} 520 2100 0 1 {name=l172 lab=vdda}
 T {15 ua} 560 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MC7 L=0.5 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MC7 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -399,7 +399,7 @@ C {lab_pin.sym} 980 2100 0 0 {name=l174 lab=nbx}
 C {lab_pin.sym} 1020 2130 0 1 {name=l175 lab=vssa}
 C {lab_pin.sym} 1020 2100 0 1 {name=l176 lab=vssa}
 T {dump diode} 1060 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MC8 L=0.5 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MC8 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -408,7 +408,7 @@ C {lab_pin.sym} 1480 2100 0 0 {name=l178 lab=bnc_o}
 C {lab_pin.sym} 1520 2130 0 1 {name=l179 lab=vssa}
 C {lab_pin.sym} 1520 2100 0 1 {name=l180 lab=vssa}
 T {control diode} 1560 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2100 0 0 {name=MP1 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2100 0 0 {name=MP1 L=1 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 1980 2100 0 0 {name=l182 lab=src1}
 C {lab_pin.sym} 2020 2130 0 1 {name=l183 lab=pbf1}
 C {lab_pin.sym} 2020 2100 0 1 {name=l184 lab=vdda}
 T {lvt pair at 0.25 v} 2060 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2100 0 0 {name=MP2 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2100 0 0 {name=MP2 L=1 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -425,7 +425,7 @@ C {lab_pin.sym} 2520 2070 0 1 {name=l185 lab=pbt}
 C {lab_pin.sym} 2480 2100 0 0 {name=l186 lab=src2}
 C {lab_pin.sym} 2520 2130 0 1 {name=l187 lab=pbf2}
 C {lab_pin.sym} 2520 2100 0 1 {name=l188 lab=vdda}
-T {lvt pair at 0.25 v} 2560 2030 0 0 0.2 0.2 {}
+T {wide: gm and area against offset} 2560 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MP3 L=1 W=30 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -527,8 +527,11 @@ row 0 {
     group psub MP4 MP5 MP6 MP7 MD1 MD3 MD2 MD4 MD5 MD6
 }
 row 1 {
-    group nsub M4:5 M5:5 M5:5 M4:5 M4:5 M5:5 M5:5 M4:5
-    group nsub M6:3 M7:3 M7:3 M6:3
+    group nsub M4:10 M5:10 M5:10 M4:10
+    group nsub M6:6 M7:6 M7:6 M6:6
+}
+row 1 {
+    group nsub M5:10 M4:10 M4:10 M5:10
     group nsub MP1 MP2 MP8 MP9 MP10 MP11 MD7 MD8 MN6 MN7 MB8 MB9
 }
 row 0 {
