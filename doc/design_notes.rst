@@ -49,10 +49,10 @@ Gain of 62.6 dB at ss_cold
    The PMOS booster's CMFB sensed with a PMOS pair that had no headroom at 1.62 V, so its tail entered triode and the NMOS cascode sources rose to 0.68 V. An lvt NMOS sensing pair, whose VGS tracks the cascode's, now controls the booster's PMOS sources.
 
 Booster loop margin of 31 to 34 degrees
-   The booster's own cascode node put a pole near 450 MHz. The output branches now carry 15 µA with 10 µA per input device, and each booster output carries 100 fF of MIM.
+   The booster's own cascode node put a pole near 450 MHz. The output branches now carry 15 µA with 10 µA per input device, and each booster output carries at least 100 fF of MIM.
 
 Booster CMFB margin of -3 degrees
-   The control diode drove three times its own size of long devices. The controlled devices now equal the diode, at L = 0.5 µm.
+   The control diode drove three times its own size of long devices. The controlled devices now equal the diode.
 
 Booster cascodes in triode
    At ss_hot, and at ff with 85 °C and 1.62 V, the booster cascodes' bias did not track the booster output levels. They are now biased from the replica references.
@@ -70,6 +70,13 @@ Output common mode under supply ripple
 
 Start-up common mode with the sink control
    In that same run the clean record fell to 40.4 dB at ss_cold, because its first samples carried a common-mode error of −87 mV. Reset holds ``cmc`` at ``vcmref``, and the sink needs a gate voltage 7 mV (tt) to 14 mV (ss_cold) below it. Released, ``cmc`` can only move through the sense caps, which share it with about 0.7 pF of sink gate, so the outputs move by about eight times that error and the refresh removed only a third of it each period. The refresh caps are now 100 fF instead of 25 fF, so two thirds of the error go each period. The settling bench at ss_cold then reads −3.1 mV eight periods after reset, and the CMFB loop margin falls from 86.7 to 70.0 degrees there (loop bench, schematic).
+
+Gain at ff, 1.62 V and 85 °C with mismatch
+   With fast devices, low passives, 1.62 V and 85 °C, 5 of 20 fixed-seed samples missed 66 dB, the worst at 63.84 dB at +0.6 V against 72.38 dB on nominal devices (ota_gain, extracted, the project row at that crossing). Two causes added up. The fold sources (220/0.5 µm) had an intrinsic gain of about 13 at tt (2.8 mS against 215 µS), so the PMOS half set the output resistance and lost it fast as the fold node rose. The boosters' own offsets then moved one half's nodes, because each booster pair was 1 to 2 µm² and its loads had more transconductance than the pair. At this crossing the fold nodes split by 10.4 mV rms and the NMOS cascode sources by 14.5 mV rms, up to 38 mV, and the gain fell at whichever end of the range squeezed the displaced node (ota_gain deck with operating-point prints, schematic, 20 samples). In the worst sample a threshold shift of one of the NMOS-input booster's sinks moved the fold split by 1.35 times as much and one of its PMOS sources by 1.6 times, and a shift of one of the PMOS-input booster's sinks moved the source split by 4.0 times as much.
+
+   The fold sources are now 440/1 µm with their replica diode at 44/1 µm, which halves their output conductance at the same current and vdsat. The PMOS cascodes are 120/0.35 µm. The NMOS-input booster pair is 8/1 µm and its sinks and CMFB diodes 6/1 µm. The PMOS-input booster pair is 32/1 µm, and the NMOS-input booster's output caps are 7.8 µm MIM to hold its crossover. The splits fall to 4.2 and 7.4 mV rms, and over 20 samples at each of the twelve crossings of supply and temperature with tt, ss and ff devices the worst gain is 75.13 dB at the same crossing (ota_gain, extracted; ``doc/crossings.rst``).
+
+   Raising the fold level by 60 mV (a 2.5 µm level replica) to give the cascode more headroom lowered the nominal gain at every corner, 84.2 to 78.4 dB at tt (schematic), because the fold source lost output resistance faster than the cascode gained it. Enlarging the PMOS-input booster's CMFB-controlled sources and their diode to 22/1 µm took that booster's CMFB margin to 28 degrees at ff_cold in a first cut (loop bench, schematic), so they stay at 11/0.5 µm. The settling error at ss_hot rose from 0.128 to 0.166 % (settling bench, extracted). The extra error follows the gate filters' 6.7 ns tail with the same time constant and about 13 % more amplitude, and returning one or two devices to their old sizes left it at 0.141 to 0.150 % (schematic), so the change stands within the 0.2 % row.
 
 Own extraction of the drawn cells
    The first cut of the project's extraction kept only 1126 fF of the OTA's wiring, because Magic writes its substrate capacitors with a trailing ``$ **FLOATING`` comment and the parser skipped those lines. The comment is now stripped first, which gives 1281.5 fF against Magic's 1287.1 fF. A strict finger count also stopped ``make layout`` on the planted input-pair fault, so the fault would have failed in its build rather than in LVS. A finger that fits no schematic device is now reported and left for LVS to catch.
@@ -366,7 +373,7 @@ Steady common mode in the converter
    With the replica, the sharing switches and the SHA's CMFB phases changed, the adc bench still reads a worst steady common mode of 8.7 mV at tt and 8.6 mV at ss_cold over samples 16 to 63 (extracted OTA). Read from the same tt record, each stage's common mode at its reading time averages −2.0 mV for the SHA, −4.3 mV for MDAC1 and −2.4 mV for MDAC2, and moves from sample to sample over −5.5 to +1.3 mV, −8.7 to −1.6 mV and −6.0 to −0.1 mV. The spread hardly follows the size of the differential output (correlation −0.05 to −0.23), so it is not the CMFB's sense caps. Each stage's outputs carry a bank's kick of 64 to 113 mV of common mode at every strobe, and the sample-to-sample part may come from how much of that is left when the CMFB refreshes; this was not traced. The budget is now a design target (see "Design targets after the split tails").
 
 Design targets after the split tails
-   The plan's 5 mV budget for the steady output common mode and its third strobe rule (a common-mode kick within 20 mV on the shared node and between a unit's gate pairs) were sized for a comparator with one shared tail, whose trip point moves with the common-mode error. With a tail for each pair the trip point follows neither, so both are design targets and no longer rows. The converter is judged on its decisions instead: the ``decision_error_flash`` and ``decision_error_sub`` rows hold, for every record, the largest distance from its threshold of any decision that disagrees with its held input, to half a flash LSB and to Vref/8. The misses stand as they were measured. The worst stage sits 15.2 mV from VCM at ff_cold, 12.5 mV at tt and 10.8 mV at ss_hot and ss_cold over samples 16 to 63, and 27.9 mV at 20 MS/s (``adc``, extracted OTA, ``xtrtol=2``, CI run of 9ef51fc). The bank dips MDAC2's output common mode by 60 to 85 mV at tt and the slow corners and 111 mV at ff_cold, and parts the m = 7 unit's gate pairs by 34 to 37 mV at the four corners (``kick``, extracted OTA, schematic comparators, ``signoff sim`` of the present bench). The comparator bench at the 20 MS/s common-mode error of either sign reads a worst nominal trip error of −2.2 mV at tt.
+   The plan's 5 mV budget for the steady output common mode and its third strobe rule (a common-mode kick within 20 mV on the shared node and between a unit's gate pairs) were sized for a comparator with one shared tail, whose trip point moves with the common-mode error. With a tail for each pair the trip point follows neither, so both are design targets and no longer rows. The converter is judged on its decisions instead: the ``decision_error_flash`` and ``decision_error_sub`` rows hold, for every record, the largest distance from its threshold of any decision that disagrees with its held input, to half a flash LSB and to Vref/8. The misses stand as they were measured. The worst stage sits 19.4 mV from VCM at ff_cold, 14.1 mV at tt, 10.2 mV at ss_cold and 9.4 mV at ss_hot over samples 16 to 63, and 22.4 mV at 20 MS/s (``adc``, extracted OTA, ``xtrtol=2``, CI run of 08a836b). The bank dips MDAC2's output common mode by 58 to 82 mV at tt and the slow corners and 108 mV at ff_cold, and parts the m = 7 unit's gate pairs by 34 to 38 mV at the four corners (``kick``, extracted OTA, schematic comparators, CI run of 08a836b). The comparator bench at the 20 MS/s common-mode error of either sign reads a worst nominal trip error of −2.2 mV at tt.
 
 20 MS/s at the slow corner
    The stretch row asks for 20 MS/s at tt alone. Run at ss_cold outside every row (``signoff sim`` of the adc bench at ss_cold, which also ran the 20 MS/s point; extracted OTA, ``xtrtol=2``), the converter reads 42.49 dB, and decisions disagree with their held inputs by up to 83.7 mV for SUB2, 49.8 mV for SUB1 and 64.2 mV for the flash, past the stage's 75 mV redundancy for SUB2 and half a flash LSB for the flash: the residues have not settled when the strobes fire. At tt the same record reads 47.67 dB, with 22.1 mV for SUB2, 9.8 mV for SUB1 and 11.1 mV for the flash.

@@ -203,3 +203,20 @@ The release-2 closure was reviewed as landed, from a clean-clone CI run, an inde
      - blocks every landing
      - CI's CPU is held to 16 times the tt record's own ``cpu_s`` in the same run. The ``model`` bench runs one ngspice process a sample on the blocks each figure depends on and replaces the offset and mim benches, power and model agreement come from the ``adc`` bench's own runs, and the noise bench is gone. The README gives each bench's CPU in seconds and in tt records of the same run.
      - CI's CPU and wall time from a clean clone, as a multiple of the tt record, in the README: 10,698 CPU-s, 15.13 tt records of 707.0 CPU-s, in 24.3 minutes on eight cores (CI run of 136c063). Not yet run on two cores.
+
+One case found after that review, at a crossing of the specification's ranges on the project's own bench, continues the table as R29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - At ff, 1.62 V and 85 °C, mismatch took the OTA gain at +0.6 V to 63.8 dB, 5 of 20 samples below 66 dB.
+     - blocks
+     - Longer fold sources, wider cascodes, larger booster pairs.
+     - ``ota_gain_mismatch_hot_lowv``, 20 samples.

@@ -14,47 +14,48 @@ d1[5:0], d2[5:0], d3[14:0] ─► RSD_LOGIC (VDDD) ─► DOUT[9:0]
 
 ## Results
 
-"CI" is the clean-clone run of `.ci/run` on commit 136c063 (`signoff run`, eight cores, 172 passed, 0 failed, `SIGNOFF OPEN`), whose figures are read from its run folders. The OTA and its CMFB are simulated from the project's own extraction of their layouts (one device per schematic device, Magic's wiring capacitance, no resistance), every other cell from its schematic, and the logic where it is simulated on transistors from its Yosys netlist on the kit's standard cells. The converter benches drive a sine at −0.5 dBFS, 0.567 V peak differential against the 0.6 V of full scale (1.2 Vpp), which leaves 33.5 mV for the untrimmed offset of the three OTAs before the code saturates at 0 or 255. The converter decks run at `xtrtol=2`, which ngspice otherwise holds at 1 beside the logic's XSPICE devices; the comparator and kick decks at `trtol=1`; every other deck at ngspice's defaults. The run of the converter at the default tolerance (R23 in the design review) has not been made on this tree. The mismatch figures come from fixed-seed samples at each corner named, 20 a corner unless the row says otherwise. The worst corner is named.
+"CI" is the clean-clone run of `.ci/run` on commit 08a836b (`signoff run`, eight cores, 172 passed, 0 failed, `SIGNOFF OPEN`), whose figures are read from its run folders. The OTA and its CMFB are simulated from the project's own extraction of their layouts (one device per schematic device, Magic's wiring capacitance, no resistance), every other cell from its schematic, and the logic where it is simulated on transistors from its Yosys netlist on the kit's standard cells. The converter benches drive a sine at −0.5 dBFS, 0.567 V peak differential against the 0.6 V of full scale (1.2 Vpp), which leaves 33.5 mV for the untrimmed offset of the three OTAs before the code saturates at 0 or 255. The converter decks run at `xtrtol=2`, which ngspice otherwise holds at 1 beside the logic's XSPICE devices; the comparator and kick decks at `trtol=1`; every other deck at ngspice's defaults. The run of the converter at the default tolerance (R23 in the design review) has not been made on this tree. The mismatch figures come from fixed-seed samples at each corner named, 20 a corner unless the row says otherwise. The worst corner is named.
 
 | row | limit | result | worst at | bench | view | tolerance | run | status |
 |---|---|---|---|---|---|---|---|---|
 | SNDR, typical | ≥ 44 dB | 49.17 dB | tt | adc | extracted OTA | xtrtol=2 | CI | met |
-| SNDR, every corner | ≥ 44 dB | 48.81 dB (49.17 tt, 49.55 ss_hot, 49.27 ff_cold) | ss_cold | adc | extracted OTA | xtrtol=2 | CI | met |
+| SNDR, every corner | ≥ 44 dB | 48.81 dB (49.17 tt, 49.55 ss_hot, 49.04 ff_cold) | ss_cold | adc | extracted OTA | xtrtol=2 | CI | met |
 | SNDR loss with supply ripple | ≤ 1.5 dB | 0.108 dB (49.171 dB clean, 49.063 dB rippled); 0.000 dB at ss_hot and ss_cold | tt | adc | extracted OTA | xtrtol=2 | CI | met |
-| power at 10 MS/s | ≤ 18 mW | 4.877 mW: VDDA 4.849 mW over the clean record, logic 0.028 mW (VDDA alone 4.165 ss_hot, 3.935 ss_cold, 5.653 ff_cold) | tt | adc | extracted OTA, logic on kit cells | xtrtol=2; logic deck default | CI | met |
-| model against transistors | ≤ 1.5 dB | 0.317 dB (model 49.487 dB against 49.171 dB); printed at the other corners: 1.146 ss_hot, 0.013 ss_cold, 0.220 ff_cold, 1.616 at 20 MS/s | tt | adc | model on extracted-OTA block decks | default | CI | met |
-| DNL, 10 samples a corner | ±0.5 LSB | 0.280 LSB (0.104 to 0.280 over all 40 samples) | ss_hot | model | model on schematic comparators, extracted OTA | default | CI | met |
-| INL, 10 samples a corner | ±1 LSB | 0.268 LSB (0.123 to 0.268 over all 40 samples) | ss_hot | model | model, as above | default | CI | met |
+| power at 10 MS/s | ≤ 18 mW | 4.872 mW: VDDA 4.845 mW over the clean record, logic 0.028 mW (VDDA alone 4.175 ss_hot, 3.959 ss_cold, 5.628 ff_cold) | tt | adc | extracted OTA, logic on kit cells | xtrtol=2; logic deck default | CI | met |
+| model against transistors | ≤ 1.5 dB | 0.259 dB (model 49.429 dB against 49.171 dB); printed at the other corners: 0.981 ss_hot, 0.474 ss_cold, 0.452 ff_cold, 2.087 at 20 MS/s | tt | adc | model on extracted-OTA block decks | default | CI | met |
+| DNL, 10 samples a corner | ±0.5 LSB | 0.273 LSB (0.104 to 0.273 over all 40 samples) | ss_hot | model | model on schematic comparators, extracted OTA | default | CI | met |
+| INL, 10 samples a corner | ±1 LSB | 0.268 LSB (0.122 to 0.269 over all 40 samples) | ss_hot | model | model, as above | default | CI | met |
 | missing codes, 10 samples a corner | 0 | 0 in every sample | every sample | model | model, as above | default | CI | met |
-| flash decisions against their held input | ≤ 37.5 mV | 0 mV at all four corners (0.13 mV in the rippled tt record; 11.14 mV at 20 MS/s, outside the row) | every corner | adc | extracted OTA | xtrtol=2 | CI | met |
-| sub-ADC decisions against their held input | ≤ 75 mV | 0 mV at all four corners, clean and rippled (22.11 mV at 20 MS/s, outside the row) | every corner | adc | extracted OTA | xtrtol=2 | CI | met |
-| tester against the model's transition levels | ≤ 1.17 mV | 0.100 mV (0.083 to 0.100), no level flagged | ss_hot | model | model, as above | default | CI | met |
-| untrimmed offset of the three OTAs at the input | ±33.5 mV | 12.55 mV (−11.19 to 12.55 mV) | ss_cold | model | extracted OTA | default | CI | met |
-| MDAC1 gain and DAC steps from MIM ratios | ±0.78 % | −0.183 % (DAC step 1; gain −0.118 to 0.060 %) | ss_hot | model | extracted OTA | default | CI | met |
+| flash decisions against their held input | ≤ 37.5 mV | 0.25 mV at ff_cold, 0 mV at the other corners, clean and rippled (11.72 mV at 20 MS/s, outside the row) | ff_cold | adc | extracted OTA | xtrtol=2 | CI | met |
+| sub-ADC decisions against their held input | ≤ 75 mV | 0 mV at all four corners, clean and rippled (23.38 mV at 20 MS/s, outside the row) | every corner | adc | extracted OTA | xtrtol=2 | CI | met |
+| tester against the model's transition levels | ≤ 1.17 mV | 0.100 mV (0.088 to 0.100), no level flagged | ss_hot | model | model, as above | default | CI | met |
+| untrimmed offset of the three OTAs at the input | ±33.5 mV | 13.46 mV (−13.46 to 11.37 mV) | ss_cold | model | extracted OTA | default | CI | met |
+| MDAC1 gain and DAC steps from MIM ratios | ±0.78 % | −0.131 % (DAC step 3; gain −0.081 to 0.053 %) | ss_hot | model | extracted OTA | default | CI | met |
 | comparator trip sigma (project rows, 27 units) | ≤ 5 mV | 3.08 to 5.98 mV; 9 units miss at ss_hot and 3 at ss_cold, worst flash unit 13 | ss_hot | model | schematic comparators | default | CI | 12 of 54 missed, pending |
-| OTA DC gain over ±0.6 V | ≥ 66 dB | 77.9 dB | ss_hot | ota_gain | extracted | default | CI | met |
-| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.128 % (0.082 % ss_cold, 0.019 % tt) | ss_hot | settling | extracted OTA | default | CI | met |
-| phase margins, MDAC1, SHA, MDAC2, boosters | ≥ 60° | 73.4° booster, 78.6° SHA, 90.2° MDAC1, 103.4° MDAC2 | ff_cold | loop | extracted OTA | default | CI | met |
-| phase margins, CMFB and booster CMFB loops | ≥ 50° | 59.1° booster CMFB; 74.9° CMFB at ss_cold | ff_cold | loop | extracted OTA | default | CI | met |
-| MDAC1 loop crossover, real sub-ADC and flash loads | ≥ 32 MHz (48 at tt) | 44.3 MHz (54.9 at tt, 59.4 ss_cold, 67.2 ff_cold) | ss_hot | loop | extracted OTA | default | CI | met |
-| SHA gain error after power-up | ≤ 0.5 % | 0.022 % (0.018 % tt) | ss_cold | startup | extracted OTA | default | CI | met |
+| OTA DC gain over ±0.6 V | ≥ 66 dB | 87.0 dB (93.9 tt, 92.5 ss_cold, 97.3 ff_cold) | ss_hot | ota_gain | extracted | default | CI | met |
+| OTA DC gain over ±0.6 V, ff with low passives at 1.62 V and 85 °C, 20 samples | ≥ 66 dB | 75.13 dB (75.13 to 81.67 dB) | ff, 1.62 V, 85 °C, sample 17 | ota_gain | extracted | default | CI | met |
+| MDAC1 settling at 40 ns | ≤ 0.2 % | 0.166 % (0.101 % ss_cold, 0.024 % tt) | ss_hot | settling | extracted OTA | default | CI | met |
+| phase margins, MDAC1, SHA, MDAC2, boosters | ≥ 60° | 68.5° booster, 69.9° SHA, 90.9° MDAC1 at ff_cold; 94.2° MDAC2 at ss_cold | ff_cold | loop | extracted OTA | default | CI | met |
+| phase margins, CMFB and booster CMFB loops | ≥ 50° | 59.3° booster CMFB; 76.4° CMFB at ss_cold | ff_cold | loop | extracted OTA | default | CI | met |
+| MDAC1 loop crossover, real sub-ADC and flash loads | ≥ 32 MHz (48 at tt) | 47.3 MHz (58.0 at tt, 63.4 ss_cold, 70.6 ff_cold) | ss_hot | loop | extracted OTA | default | CI | met |
+| SHA gain error after power-up | ≤ 0.5 % | 0.015 % (0.0096 % tt) | ss_cold | startup | extracted OTA | default | CI | met |
 | comparator trip error in the bank at the converter's common-mode error, both signs | ±37.5 mV | 6.74 mV at tt, 6.47 mV at ss_cold; −2.25 mV nominal at the 20 MS/s common mode | tt | comparator | schematic | trtol=1 | CI | met |
-| flash bank trip error on MDAC2's output, ±20 mV common mode held within 3 mV | ±37.5 mV | 13.97 mV, the bracket edge farthest from the threshold (13.04 tt, 13.34 ss_cold, 12.66 ff_cold); applied error within 2.03 mV | ss_hot | kick | extracted OTA | trtol=1 | CI | met |
+| flash bank trip error on MDAC2's output, ±20 mV common mode held within 3 mV | ±37.5 mV | 13.28 mV, the bracket edge farthest from the threshold (12.94 tt, 11.20 ss_hot, 12.57 ff_cold); applied error within 2.04 mV | ss_cold | kick | extracted OTA | trtol=1 | CI | met |
 | DAC level against the decision count, 64 patterns | 0 errors | 0 | every corner | dac | extracted OTA | default | CI | met |
 | switch on-resistance and spread over 0.45 to 1.15 V | ≤ 300 Ω, ≤ 150 Ω | 269.3 Ω at ss_hot, 62.5 Ω spread at ss_cold | ss_hot | tgate | schematic | default | CI | met |
 | clock non-overlap | ≥ 0.3 ns (1 ns at tt) | 0.782 ns (1.110 ns at tt) | ff_cold | clkgen | schematic | default | CI | met |
 | first strobe rule (after the later-opening switch half) and second | ≥ 0 ns | 0.009 ns and 0.361 ns | ff_cold | clkgen | schematic | default | CI | met |
 | logic words and latency through d_cosim, both modes and a change between them | 0 errors, 3 periods | 0 code errors, 0 test-mode errors, 3 periods in both modes | tt | cosim | RTL in d_cosim | default | CI | met |
-| OTA gain, cell alone | ≥ 66 dB | 78.0 dB | ss_hot | ota_open_loop (ota.toml) | extracted | default | CI | met |
+| OTA gain, cell alone | ≥ 66 dB | 87.1 dB | ss_hot | ota_open_loop (ota.toml) | extracted | default | CI | met |
 | CMFB sense error, cell alone | ±5 mV | −3.4 mV (−1.9 to −3.4 mV) | ff_cold | cmfb_sense (ota.toml) | extracted | default | CI | met |
 | res_high_po noise against 4kTR | 0.8 to 1.25 | 1.00 | every corner | adc (noise pre-run) | schematic | default | CI | met |
-| input-referred noise (estimate from .noise) | | 344 µV rms (326.9 tt, 287.4 ss_cold, 314.0 ff_cold) | ss_hot | adc | extracted OTA | default | CI | printed |
+| input-referred noise (estimate from .noise) | | 340 µV rms (325.6 tt, 281.7 ss_cold, 313.7 ff_cold) | ss_hot | adc | extracted OTA | default | CI | printed |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, clean, no negative slack | | | logic, flow | | | | not built |
-| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.67 dB | tt | adc | extracted OTA | xtrtol=2 | CI | met |
+| SNDR at 20 MS/s (stretch) | ≥ 44 dB | 47.56 dB | tt | adc | extracted OTA | xtrtol=2 | CI | met |
 
-The trip sigma of the comparator units misses the plan's 5 mV at sub1_0 (5.69 mV), sub1_1, sub1_2, sub2_2, flash units 1, 2, 3, 8 and 13 (5.98 mV) at ss_hot and at sub1_0, flash 2 and flash 13 at ss_cold, from 20 samples with brackets of 0.72 to 0.76 mV; it stands in `signoff/pending`, while every trip error in the comparator and kick benches stays within 37.5 mV and DNL within 0.28 LSB. The steady output common mode (15.2 mV at ff_cold and 10.8 to 12.5 mV at the other corners over samples 16 to 63, 27.9 mV at 20 MS/s, against 5 mV; `adc`) and the bank's kick (a common-mode dip of 60 to 111 mV against 20 mV; `kick`) are design targets in the design notes; the decision-error rows judge what they could cost. `signoff/pending` lists every row not met and every part not built.
+The trip sigma of the comparator units misses the plan's 5 mV at sub1_0 (5.69 mV), sub1_1, sub1_2, sub2_2, flash units 1, 2, 3, 8 and 13 (5.98 mV) at ss_hot and at sub1_0, flash 2 and flash 13 at ss_cold, from 20 samples with brackets of 0.72 to 0.76 mV; it stands in `signoff/pending`, while every trip error in the comparator and kick benches stays within 37.5 mV and DNL within 0.28 LSB. The steady output common mode (19.4 mV at ff_cold and 9.4 to 14.1 mV at the other corners over samples 16 to 63, 22.4 mV at 20 MS/s, against 5 mV; `adc`) and the bank's kick (a common-mode dip of 58 to 108 mV against 20 mV; `kick`) are design targets in the design notes; the decision-error rows judge what they could cost. `signoff/pending` lists every row not met and every part not built.
 
-The drawn OTA covers 11,824 µm² and the CMFB 1,079 µm² (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS.
+The drawn OTA covers 15,155 µm² and the CMFB 1,079 µm² (`signoff run signoff/ota.toml`). Both are DRC clean in KLayout and Magic and match their schematics in LVS, and the planted layout fault (an input-pair unit on the wrong net) is caught by LVS.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -66,29 +67,29 @@ Beside its records, the converter bench at each corner runs one more ngspice pro
 
 ## CPU
 
-The tt converter record of the CI run cost 707.0 CPU-s (`cpu_s`), beside the other runs on eight cores; the tt deck of commit b54fee8, run alone on a core of its own on the machine that measured release 2, took 446 CPU-s against the plan's 480 s. Each figure below is from the CI run of 136c063 and is given in seconds and in tt records of that run: `cpu_s` and its parts as the `adc` and `model` benches print them, and for the deck benches the analysis times that ngspice prints in their logs. The loop, dac, cosim, ota_gain and tgate decks print none, so theirs are the user and system time (`/usr/bin/time`) of the same decks of the CI run of e31b155, rerun by hand from its folders after it, on the machine with no other load; their circuits differ from 136c063's only in the order of the extracted capacitors.
+The tt converter record of the CI run cost 837.6 CPU-s (`cpu_s`), beside the other runs on eight cores; the tt deck of commit b54fee8, run alone on a core of its own on the machine that measured release 2, took 446 CPU-s against the plan's 480 s. Each figure below is from the CI run of 08a836b and is given in seconds and in tt records of that run: `cpu_s` and its parts as the `adc` and `model` benches print them, and for the deck benches the analysis times that ngspice prints in their logs. The loop, dac, cosim, ota_gain and tgate decks print none, so theirs are the user and system time (`/usr/bin/time`) of the same decks of that run, rerun by hand from its folders after it, one at a time, with one other simulation beside some of them. The same loop decks read 98 to 147 CPU-s from one rerun to the next on this machine, so those figures scatter by about a third.
 
 | bench | runs in CI | CPU a run | CPU in CI | tt records | budget |
 |---|---|---|---|---|---|
-| adc, clean records | 5 (four corners and 20 MS/s) | 696 to 787 s | 3,648 s | 5.16 | 480 s a tt record on a core of its own |
-| adc, rippled records | 3 | 695 to 774 s | 2,174 s | 3.07 | |
-| adc, noise pre-run | 5 | 46 to 62 s | 261 s | 0.37 | |
-| adc, nominal block decks and the model's sine | 5 | 65 to 118 s | 391 s | 0.55 | |
-| adc, synthesized logic on transistors | 1 (tt) | 73.4 s | 73.4 s | 0.10 | |
-| adc, additions at tt (noise, blocks and model, logic) | | 203.2 s | | 0.29 | 0.35 tt records a corner |
-| model, one mismatch sample | 40 | 13.8 to 21.2 s (16.5 s mean) | 660 s | 0.93 | 0.04 tt records (28.3 s) a sample |
-| comparator, 40 mismatch samples and the nominal 20 MS/s run | 41 | 23.2 to 59.0 s | 1,500 s | 2.12 | |
-| kick | 4 | 206 to 240 s | 890 s | 1.26 | |
-| startup | 4 | 68 to 93 s | 337 s | 0.48 | |
-| settling | 4 | 65 to 155 s | 455 s | 0.64 | |
-| loop | 4 | 63.9 s at tt | | 0.09 a run | |
-| dac | 4 | 21.9 s at tt | | 0.03 a run | |
-| clkgen | 4 | 4.6 to 5.0 s | 19 s | 0.03 | |
-| cosim | 1 | 4.2 s | 4.2 s | 0.006 | |
-| ota_gain | 4 | 1.4 s at tt | | 0.002 a run | |
-| tgate | 2 | 0.2 s at ss_hot | | 0.0003 a run | |
+| adc, clean records | 5 (four corners and 20 MS/s) | 838 to 898 s | 4,300 s | 5.13 | 480 s a tt record on a core of its own |
+| adc, rippled records | 3 | 833 to 898 s | 2,586 s | 3.09 | |
+| adc, noise pre-run | 5 | 56 to 77 s | 316 s | 0.38 | |
+| adc, nominal block decks and the model's sine | 5 | 66 to 109 s | 391 s | 0.47 | |
+| adc, synthesized logic on transistors | 1 (tt) | 93.4 s | 93.4 s | 0.11 | |
+| adc, additions at tt (noise, blocks and model, logic) | | 216.6 s | | 0.26 | 0.35 tt records a corner |
+| model, one mismatch sample | 40 | 10.7 to 24.8 s (17.8 s mean) | 711 s | 0.85 | 0.04 tt records (33.5 s) a sample |
+| comparator, 40 mismatch samples and the nominal 20 MS/s run | 41 | 28.5 to 74.1 s | 1,895 s | 2.26 | |
+| kick | 4 | 203 to 241 s | 902 s | 1.08 | |
+| startup | 4 | 77 to 129 s | 427 s | 0.51 | |
+| settling | 4 | 91 to 154 s | 498 s | 0.59 | |
+| loop | 4 | 98 to 147 s | 488 s | 0.58 | |
+| dac | 4 | 20.3 to 24.5 s | 91 s | 0.11 | |
+| clkgen | 4 | 4.3 to 4.9 s | 19 s | 0.02 | |
+| cosim | 1 | 4.8 s | 4.8 s | 0.006 | |
+| ota_gain | 4, and 20 mismatch samples at ff, 1.62 V, 85 °C | 0.8 to 1.3 s | about 22 s | 0.03 | |
+| tgate | 2 | 0.2 s | 0.4 s | 0.0004 | |
 
-Six clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this release's commits:
+Seven clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this release's commits:
 
 | commit | cores | wall time | CPU (user and system) | tt record `cpu_s` | CPU in tt records | result |
 |---|---|---|---|---|---|---|
@@ -98,8 +99,9 @@ Six clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this releas
 | 136c063 | 8 | 24.3 min | 10,698 s (10,587 s and 111 s) | 707.0 s | 15.13 | 172 passed, 0 failed, `SIGNOFF OPEN` |
 | 2ec7b84 | 8 | 23.1 min | 10,249 s (10,149 s and 101 s) | 722.3 s | 14.19 | 172 passed, 0 failed, `SIGNOFF OPEN`; only documents changed since 136c063, and every figure that the README takes from the run folders equals that run's, CPU aside, with the extracted netlists byte for byte the same |
 | ae3a424 | 8 | 22.7 min | 9,931 s (9,821 s and 109 s) | 645.0 s | 15.40 | 172 passed, 0 failed, `SIGNOFF OPEN`; the model's parameter files read by the record's reader, and every figure that the README takes from the run folders equals 136c063's, CPU aside |
+| 08a836b | 8 | 27.8 min | 12,406 s (12,279 s and 127 s) | 837.6 s | 14.81 | 172 passed, 0 failed, `SIGNOFF OPEN`; the OTA resized for its gain at ff, 1.62 V and 85 °C with mismatch |
 
-CI's CPU is held to 16 tt records of the same run; with the same work, the tt record's own `cpu_s` moved from 645 to 735 s with the load beside it, so the ratio ran from 14.2 to 15.4. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
+CI's CPU is held to 16 tt records of the same run; with the same work, the tt record's own `cpu_s` moved from 645 to 735 s with the load beside it, so the ratio ran from 14.2 to 15.4, and 14.8 with the resized OTA. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
 
 ## Use
 
@@ -144,7 +146,7 @@ Each strobe rises once the top-plate switch of the stage that samples the same n
 | ss_cold | 1.578 | 0.996 | 0.333 | 0.191 | 0.038 | 4.874 | 2.724 |
 | ff_cold | 0.782 | 0.896 | 0.504 | 0.128 | 0.009 | 2.511 | 0.361 |
 
-The first rule's margin is 9 to 38 ps, because the strobe follows the same early phase through one inverter. It holds at every locked corner; the crossings outside them are to be run again on the final tree (R22 in the design review), and `doc/crossings.rst` still gives figures of an older circuit.
+The first rule's margin is 9 to 38 ps, because the strobe follows the same early phase through one inverter. It holds at every locked corner; the crossings outside them are to be run again on the final tree (R22 in the design review), and `doc/crossings.rst` still gives the clock generator's and the other plain blocks' figures of an older circuit, with the present OTA's beside them.
 
 ## Switches
 
@@ -181,6 +183,6 @@ The tester (`meas/tester.tcl`, `tclsh meas/tester.tcl RAMP`) turns a test-mode r
 | `tests/` | tcltest cases of the measurement, the model and the tester, with their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
 | `signoff/` | sign-off configurations (`yanpipe.toml` for the converter, `ota.toml` for the drawn cells), the locked limits and the pending list |
 | `crossings/` | configuration of the crossing corners run by `make crossings` |
-| `doc/` | design review table, design notes, the model's equations, crossing results (of an older circuit) and the OTA layout plot |
+| `doc/` | design review table, design notes, the model's equations, crossing results (the OTA's on the present tree, the other blocks' of an older circuit) and the OTA layout plot |
 
 Netlists, the compiled logic and all simulation output go to `build/`, which is never committed.
