@@ -89,7 +89,7 @@ The tt converter record of the CI run cost 837.6 CPU-s (`cpu_s`), beside the oth
 | ota_gain | 4, and 20 mismatch samples at ff, 1.62 V, 85 °C | 0.8 to 1.3 s | about 22 s | 0.03 | |
 | tgate | 2 | 0.2 s | 0.4 s | 0.0004 | |
 
-Seven clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this release's commits:
+Eight clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this release's commits:
 
 | commit | cores | wall time | CPU (user and system) | tt record `cpu_s` | CPU in tt records | result |
 |---|---|---|---|---|---|---|
@@ -100,8 +100,9 @@ Seven clean-clone runs of `.ci/run` were timed with `/usr/bin/time` on this rele
 | 2ec7b84 | 8 | 23.1 min | 10,249 s (10,149 s and 101 s) | 722.3 s | 14.19 | 172 passed, 0 failed, `SIGNOFF OPEN`; only documents changed since 136c063, and every figure that the README takes from the run folders equals that run's, CPU aside, with the extracted netlists byte for byte the same |
 | ae3a424 | 8 | 22.7 min | 9,931 s (9,821 s and 109 s) | 645.0 s | 15.40 | 172 passed, 0 failed, `SIGNOFF OPEN`; the model's parameter files read by the record's reader, and every figure that the README takes from the run folders equals 136c063's, CPU aside |
 | 08a836b | 8 | 27.8 min | 12,406 s (12,279 s and 127 s) | 837.6 s | 14.81 | 172 passed, 0 failed, `SIGNOFF OPEN`; the OTA resized for its gain at ff, 1.62 V and 85 °C with mismatch |
+| 69ae935 | 8 | 26.6 min | 11,826 s (11,699 s and 126 s) | 842.9 s | 14.03 | 172 passed, 0 failed, `SIGNOFF OPEN`; only documents changed since 08a836b, and every figure that the README takes from the run folders equals that run's, CPU aside, with the extracted netlists byte for byte the same |
 
-CI's CPU is held to 16 tt records of the same run; with the same work, the tt record's own `cpu_s` moved from 645 to 735 s with the load beside it, so the ratio ran from 14.2 to 15.4, and 14.8 with the resized OTA. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
+CI's CPU is held to 16 tt records of the same run; with the same work, the tt record's own `cpu_s` moved from 645 to 735 s with the load beside it, so the ratio ran from 14.2 to 15.4, and 14.0 and 14.8 in the two runs of the resized OTA. Release 2's CI, held to two cores of a slower machine, where its tt record cost 937 CPU-s, was green in 108.4 of 120 minutes ("Review of the release-2 closure as landed", on CI's cost); this release has not been run on two cores.
 
 ## Use
 
